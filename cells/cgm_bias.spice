@@ -26,8 +26,4 @@ XMS5 VBP SU VBN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u p
 * 1 pF holds VBP against the kick from the amplifier current source at each enable edge
 XCP VDDA VBP cap_cmim w=25.8u l=25.8u
 XCN VBN VSS cap_cmim w=18.2u l=18.2u
-
-* wire loads
-XWP VBP VSS cparasitic c=2f
-XWN VBN VSS cparasitic c=1f
 .ends cgm_bias

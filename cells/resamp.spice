@@ -37,10 +37,4 @@ XMEN TAIL AMPEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 * 0.3 um channels still conduct at mid-rail at ss_cold
 XMSN OUTP RESRST OUTN VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMSP OUTP RESRSTB OUTN VDDA sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* wire loads
-XWT TOP VSS cparasitic c=1f
-XWB BOT VSS cparasitic c=1f
-XWP OUTP VSS cparasitic c=1f
-XWN OUTN VSS cparasitic c=1f
 .ends resamp
