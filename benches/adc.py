@@ -244,6 +244,7 @@ def report(env, time, waves, cpu_seconds, a1, a2):
         print(f"conversion {number:2d}: code {code:4d}, ramp {value:8.2f}")
 
     error = measure.ramp_error(codes, expected, FIRST_JUDGED, CONVERSIONS)
+    offset = measure.mean_error(codes, expected, FIRST_JUDGED, CONVERSIONS)
     window = (starts[FIRST_JUDGED - 1], starts[CONVERSIONS])
     analog = sum(-measure.average_power(time, waves[volts], waves[amps], *window)
                  for volts, amps in (("vdda", "idda"), ("vref", "iref"), ("vcm", "icm")))
@@ -260,6 +261,7 @@ def report(env, time, waves, cpu_seconds, a1, a2):
                                          x1[FIRST_JUDGED - 2:], x2[FIRST_JUDGED - 2:], a1, a2)
 
     print(f"ramp_error = {error:.3f}")
+    print(f"mean_error = {offset:.3f}")
     print(f"analog_power = {analog * 1e6:.3f}")
     print(f"logic_power = {logic * 1e6:.3f}")
     print(f"filter_error = {shaping:.2f}")

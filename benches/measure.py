@@ -86,6 +86,14 @@ def ramp_error(codes, expected, first, last):
     return max(errors)
 
 
+def mean_error(codes, expected, first, last):
+    """Mean of code - expected over conversions first to last, counted from 1 (signed)."""
+    if len(codes) < last or len(expected) < last:
+        raise MeasureError(f"{len(codes)} codes and {len(expected)} ramp values, "
+                           f"but conversion {last} is needed")
+    return float(np.mean([codes[n] - expected[n] for n in range(first - 1, last)]))
+
+
 def average_power(time, voltage, current, start, stop):
     """Mean of voltage times current delivered from start to stop (trapezoidal rule)."""
     if not time[0] <= start < stop <= time[-1]:

@@ -95,6 +95,27 @@ class Ramp(unittest.TestCase):
             measure.ramp_error([527] * 19, self.expected, 5, 20)
 
 
+class MeanError(unittest.TestCase):
+    def setUp(self):
+        self.expected = [527.25 + step * 0.5 for step in range(20)]
+
+    def test_offset_keeps_its_sign(self):
+        above = [value + 1.5 for value in self.expected]
+        below = [value - 1.5 for value in self.expected]
+        self.assertAlmostEqual(measure.mean_error(above, self.expected, 5, 20), 1.5)
+        self.assertAlmostEqual(measure.mean_error(below, self.expected, 5, 20), -1.5)
+
+    def test_only_judged_conversions_count(self):
+        codes = list(self.expected)
+        codes[0] += 100
+        codes[19] += 16
+        self.assertAlmostEqual(measure.mean_error(codes, self.expected, 5, 20), 1.0)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.mean_error([527] * 19, self.expected, 5, 20)
+
+
 class Power(unittest.TestCase):
     def test_constant(self):
         time = np.linspace(0, 1e-6, 1001)
