@@ -1,7 +1,6 @@
-amp_gain: residue amplifier gain over the 62.5 ns window
+amp_gain: residue amplifier gain over the 62.5 ns window, loop filter at the converter's phases
 
-.param period=31.25n frame='32*period' step=4m edge=100p
-.param width='2*period-edge' rstwidth='11*period-edge'
+.param period=31.25n frame='32*period' step=4m edge=100p start=1n
 
 * supplies
 VAMP vamp 0 {vdd}
@@ -11,10 +10,8 @@ RLF vlf vddlf 1
 VDIG vddd 0 {vddd}
 
 * top plates
-* Four frames at the converter's timing. The first only brings the amplifier into its
-* periodic state: after the long off time of the operating point its outputs start near
-* VDDA at ff_hot, which no later window sees. The measured windows follow with inputs of
-* 0, +step and -step.
+* Four frames. The first brings the amplifier and the integrators into their periodic
+* state, and the next three measure inputs of 0, +step and -step.
 VINP srcp 0 PWL(0 {vcm} '2*frame+2*period' {vcm} '2*frame+2*period+edge' {vcm+step/2}
 + '3*frame+2*period' {vcm+step/2} '3*frame+2*period+edge' {vcm-step/2})
 VINN srcn 0 PWL(0 {vcm} '2*frame+2*period' {vcm} '2*frame+2*period+edge' {vcm-step/2}
@@ -24,31 +21,53 @@ RINN srcn topn 50
 XDACP topp 0 cap_cmim w=79.2u l=79.2u
 XDACN topn 0 cap_cmim w=79.2u l=79.2u
 
-* controls, cycles 13 to 23 and 24 to 25
-VEN enraw 0 PULSE(0 {vddd} '24*period' {edge} {edge} {width} {frame})
-VRST rstraw 0 PULSE(0 {vddd} '13*period' {edge} {edge} {rstwidth} {frame})
-XBEN ampen enraw vddd 0 sg13g2_buf_2
-XBRST resrst rstraw vddd 0 sg13g2_buf_2
+* phases of the frame
+* INT2 in cycles 6 to 8, RESRST 13 to 23, AMPEN 24 and 25, INT1 27, as the logic drives them
+VINT2 int2raw 0 PULSE(0 {vddd} '6*period' {edge} {edge} '3*period-edge' {frame})
+VRST rstraw 0 PULSE(0 {vddd} '13*period' {edge} {edge} '11*period-edge' {frame})
+VEN enraw 0 PULSE(0 {vddd} '24*period' {edge} {edge} '2*period-edge' {frame})
+VINT1 int1raw 0 PULSE(0 {vddd} '27*period' {edge} {edge} '1*period-edge' {frame})
+
+* start-up state
+* Every switch is closed for the first nanosecond, so each plate has a DC path to the
+* driven top plates or the enabled amplifier and the operating point needs no shunt.
+* In the converter LFRST stays low outside reset.
+VSTART start 0 PWL(0 {vddd} {start} {vddd} 'start+edge' 0)
+VSINT2 int2in int2raw PWL(0 {vddd} {start} {vddd} 'start+edge' 0)
+VSRST rstin rstraw PWL(0 {vddd} {start} {vddd} 'start+edge' 0)
+VSEN enin enraw PWL(0 {vddd} {start} {vddd} 'start+edge' 0)
+VSINT1 int1in int1raw PWL(0 {vddd} {start} {vddd} 'start+edge' 0)
+
+XBINT2 int2 int2in vddd 0 sg13g2_buf_2
+XBRST resrst rstin vddd 0 sg13g2_buf_2
+XBEN ampen enin vddd 0 sg13g2_buf_2
+XBINT1 int1 int1in vddd 0 sg13g2_buf_2
+XBLF lfrst start vddd 0 sg13g2_buf_2
 
 * amplifier and loop filter, loop closed at FBP and FBN
 XDUT topp topn outp outn outp outn ampen resrst vdda 0 amp_core
-XLF topp topn cmpp cmpn outp outn ampen resrst 0 0 0 vddlf 0 loopfilter
+XLF topp topn cmpp cmpn outp outn ampen resrst int1 int2 lfrst vddlf 0 loopfilter
 XWOP outp 0 cparasitic c=2f
 XWON outn 0 cparasitic c=2f
 
-* The integrator plates only connect through open switches, so without a shunt the
-* operating point fails and silently turns into a transient one.
-.option rshunt=1e12
-.save v(outp) v(outn) v(ampen) i(vamp)
+* Newton's first iterations from zero fail on the bias loop and the enabled amplifier
+* together, so the bias and the outputs get a starting guess near their values.
+.nodeset v(xdut.vbp)='vdd-0.45' v(outp)={vcm} v(outn)={vcm}
+
+.save v(outp) v(outn) v(ampen) v(xlf.rap) v(xlf.ran) i(vamp)
 .tran 0.5n '4*frame'
 
-* outputs at the falling edge of AMPEN
-.meas tran zero_p find v(outp) when v(ampen)='vddd/2' fall=2
-.meas tran zero_n find v(outn) when v(ampen)='vddd/2' fall=2
-.meas tran pos_p find v(outp) when v(ampen)='vddd/2' fall=3
-.meas tran pos_n find v(outn) when v(ampen)='vddd/2' fall=3
-.meas tran neg_p find v(outp) when v(ampen)='vddd/2' fall=4
-.meas tran neg_n find v(outn) when v(ampen)='vddd/2' fall=4
+* CRES half a cycle after each window, as the converter reads it
+.meas tran zero_p find v(xlf.rap) at='1*frame+26.5*period'
+.meas tran zero_n find v(xlf.ran) at='1*frame+26.5*period'
+.meas tran pos_p find v(xlf.rap) at='2*frame+26.5*period'
+.meas tran pos_n find v(xlf.ran) at='2*frame+26.5*period'
+.meas tran neg_p find v(xlf.rap) at='3*frame+26.5*period'
+.meas tran neg_n find v(xlf.ran) at='3*frame+26.5*period'
+
+* common mode at the falling edge of AMPEN (the start-up state is the first)
+.meas tran end_p find v(outp) when v(ampen)='vddd/2' fall=3
+.meas tran end_n find v(outn) when v(ampen)='vddd/2' fall=3
 
 * gain of each sign, offset and common mode
 .meas tran gain_pos param='(pos_p-pos_n-zero_p+zero_n)/step'
@@ -57,7 +76,7 @@ XWON outn 0 cparasitic c=2f
 .meas tran gain param='gain_neg'
 .meas tran offset_out param='zero_p-zero_n'
 .meas tran offset_in param='2*offset_out/(gain_pos+gain_neg)'
-.meas tran out_cm param='(zero_p+zero_n)/2'
+.meas tran out_cm param='(end_p+end_n)/2'
 
 * average amp_core power over the last frame, bias included
 .meas tran supply_current avg i(vamp) from='3*frame' to='4*frame'
