@@ -4,7 +4,7 @@
 
 * core
 * M2 is four times M1 in the same 4 um fingers, and both sit near weak inversion, so the
-* amplifier gm follows 1/R. The rppd (about 111 kOhm) gives about 0.5 uA a branch at tt. Its
+* amplifier gm follows 1/R. The rppd (about 109 kOhm) gives about 0.5 uA a branch at tt. Its
 * length centres the extracted gain between ss_cold and the fast, cold crossing.
 * M1 to M4 are 2 to 4 um long because their mismatch sets most of the gain spread: at
 * half these sizes it was 2.4% (one sigma) at ss_cold, now 1.4%.
@@ -13,7 +13,7 @@ XM2 VBP VBN RS VSS sg13_lv_nmos w=64u l=2u ng=16 ad=12.16p as=13.36p pd=70.08u p
 * 2 um wide, 4 um long fingers, the unit of the amplifier current source
 XM3 VBN VBP VDDA VDDA sg13_lv_pmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XM4 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XR RS VSS VSS rppd w=0.5u l=213u
+XR RS VSS VSS rppd w=0.5u l=209u
 
 * start-up
 * Static on purpose, so it works on any supply ramp. Three long PMOS in series make a weak
