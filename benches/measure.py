@@ -108,10 +108,10 @@ def filter_error(residue, cres, x1, x2, a1, a2):
     """Relative rms error of the predicted conversion-to-conversion change of x2, in percent.
 
     Lists hold one value a conversion: residue r at the start of the amplifier window,
-    cres the CRES difference at its end, x1 after INT1 and x2 after INT2. The gain G is
-    fitted from cres against r, and each step is predicted from the states measured
-    one conversion before:
-        x1[n] = (1 - a1) x1[n-1] + a1 G r[n]
+    cres the CRES difference at its end, x1 after INT1 and x2 after INT2. The gain G and
+    the output offset c are fitted from cres = G r + c, and each step is predicted from
+    the states measured one conversion before:
+        x1[n] = (1 - a1) x1[n-1] + a1 (G r[n] + c)
         x2[n+1] - x2[n] = a2 (2 x1[n] - x2[n])
     Returns the error and G.
     """
@@ -120,10 +120,13 @@ def filter_error(residue, cres, x1, x2, a1, a2):
         raise MeasureError("filter check needs three or more conversions of every state")
     if not np.all(np.isfinite(np.concatenate((residue, cres, x1, x2)))):
         raise MeasureError("a filter state is not finite")
-    if not np.any(residue):
-        raise MeasureError("every residue is zero")
-    gain = float(np.dot(residue, cres) / np.dot(residue, residue))
-    predicted_x1 = (1 - a1) * x1[:-2] + a1 * gain * residue[1:-1]
+    if np.ptp(residue) == 0:
+        raise MeasureError("the residue never changes, so no gain can be fitted")
+    # The amplifier's offset is comparable to the residues the loop leaves, so the fit
+    # needs its own offset term.
+    (gain, offset), *_ = np.linalg.lstsq(np.column_stack((residue, np.ones_like(residue))), cres, rcond=None)
+    gain, offset = float(gain), float(offset)
+    predicted_x1 = (1 - a1) * x1[:-2] + a1 * (gain * residue[1:-1] + offset)
     predicted_step = a2 * (2 * predicted_x1 - x2[1:-1])
     measured_step = x2[2:] - x2[1:-1]
     scale = math.sqrt(float(np.mean(predicted_step ** 2)))

@@ -145,23 +145,35 @@ class Power(unittest.TestCase):
 class Filter(unittest.TestCase):
     a1, a2, gain = 0.25, 25 / 185, 17.0
 
-    def loop(self, reversed_b=True, conversions=20):
+    def loop(self, reversed_b=True, conversions=20, offset=0.0):
         rng = np.random.default_rng(7)
         residue = rng.uniform(-1e-3, 1e-3, conversions)
+        cres = self.gain * (residue + offset)
         x1 = np.zeros(conversions)
         x2 = np.zeros(conversions)
         for n in range(conversions):
             previous = x1[n - 1] if n else 0.0
-            x1[n] = (1 - self.a1) * previous + self.a1 * self.gain * residue[n]
+            x1[n] = (1 - self.a1) * previous + self.a1 * cres[n]
             if n + 1 < conversions:
                 share = 2 * x1[n] if reversed_b else 0.0
                 x2[n + 1] = x2[n] + self.a2 * (share - x2[n])
-        return residue, self.gain * residue, x1, x2
+        return residue, cres, x1, x2
 
     def test_ideal_loop_agrees(self):
         error, gain = measure.filter_error(*self.loop(), self.a1, self.a2)
         self.assertLess(error, 1)
         self.assertAlmostEqual(gain, self.gain, places=6)
+
+    def test_amplifier_offset_is_fitted(self):
+        # 1.5 mV of input offset, more than any residue, as under mismatch
+        for offset in (1.5e-3, -1.5e-3):
+            error, gain = measure.filter_error(*self.loop(offset=offset), self.a1, self.a2)
+            self.assertLess(error, 1)
+            self.assertAlmostEqual(gain, self.gain, places=6)
+
+    def test_offset_does_not_hide_an_unreversed_slice(self):
+        error, _ = measure.filter_error(*self.loop(reversed_b=False, offset=1.5e-3), self.a1, self.a2)
+        self.assertGreater(error, 50)
 
     def test_unreversed_slice_is_caught(self):
         error, _ = measure.filter_error(*self.loop(reversed_b=False), self.a1, self.a2)
