@@ -7,9 +7,9 @@ export TMPDIR ?= /tmp
 CONFIG := signoff/nilshape.toml
 RTL := rtl/nilshape_ctrl.sv rtl/nilshape_cosim.sv
 
-.PHONY: all setup rtl synth adc check test pending clean
+.PHONY: all setup rtl synth gds png adc check test pending clean crossed adc_offset
 
-all: rtl synth
+all: rtl synth gds
 
 setup:
 	tools/setup
@@ -26,6 +26,18 @@ build/rtl/synth.log: rtl/nilshape_ctrl.sv
 	yosys -q -l $@ -p "read_slang rtl/nilshape_ctrl.sv; synth -top nilshape_ctrl; check -assert; stat" >/dev/null
 
 synth: build/rtl/synth.log
+
+# amp_core drawn from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+build/gds/amp_core.gds: layout/amp_core.py
+	$(KLAYOUT) -r layout/amp_core.py
+
+gds: build/gds/amp_core.gds
+
+# picture of the drawn core for the README
+png: gds
+	$(KLAYOUT) -r layout/amp_core_png.py
 
 # the whole converter at typical: codes and figures
 adc: setup all
@@ -45,6 +57,22 @@ test: check
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# block benches at the crossed corners, with samples, outside CI
+CROSSED_JOBS ?= 2
+
+crossed: setup
+	python3 tools/crossed.py --jobs $(CROSSED_JOBS)
+
+# the whole converter at typical under mismatch, outside CI
+ADC_OFFSET_JOBS ?= 3
+
+adc_offset: setup all
+	python3 tools/adc_offset.py --record build/adc_offset/run
+	status=0; signoff sim tools/adc_offset.toml adc_mismatch --corner tt --samples 3 \
+	  -j $(ADC_OFFSET_JOBS) --out build/adc_offset/run > build/adc_offset/sim.log 2>&1 || status=1; \
+	cat build/adc_offset/sim.log; \
+	python3 tools/adc_offset.py build/adc_offset/run || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,112 @@
+"""Figures of signoff sim runs, read from its summary lines and from each run's log."""
+
+import math
+import pathlib
+import re
+import subprocess
+
+
+class FigureError(Exception):
+    pass
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+GROUP = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
+ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+VALUE = r"-?\d[\w.+-]*(?:\.\.-?\d[\w.+-]*(?:\(sigma [^)]*\))?)?"
+SUMMARY = re.compile(rf"^\w+=(?:none|{VALUE})(?:, \w+=(?:none|{VALUE}))*(?: and \d+ more)?$")
+
+
+# a run's own log
+
+def read_log(path):
+    """Every 'name = value' line of a log, as lists of values by name in printed order.
+
+    A value that is not a finite number is kept as None, so that only its own figure fails.
+    """
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error.strerror}") from error
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = None
+        if value is not None and not math.isfinite(value):
+            value = None
+        figures.setdefault(match[1], []).append(value)
+    return figures
+
+
+def values_of(figures, name):
+    """Every value printed under name, which must be there and be numbers."""
+    values = figures.get(name)
+    if not values:
+        raise FigureError(f"{name} was not printed")
+    if None in values:
+        raise FigureError(f"{name} is not a number")
+    return values
+
+
+def worst(values, higher_is_worse):
+    """The worst of several values, for a figure that is worse when higher or when lower."""
+    if not values:
+        raise FigureError("no value to pick from")
+    return max(values) if higher_is_worse else min(values)
+
+
+def worst_sample(samples, higher_is_worse):
+    """(sample, value) of the worst of {sample: value}."""
+    if not samples:
+        raise FigureError("no sample to pick from")
+    pick = max if higher_is_worse else min
+    return pick(samples.items(), key=lambda item: item[1])
+
+
+# signoff sim output
+
+def read_summary(text):
+    """Groups and rows from what signoff sim printed.
+
+    Returns {(bench, corner, sampled): fault}, where fault is "" for a group whose runs all
+    printed figures, and {row: (status, detail)}.
+    """
+    groups, rows = {}, {}
+    for line in text.splitlines():
+        row = ROW.match(line)
+        if row:
+            rows[row[1]] = (row[2], row[3])
+            continue
+        group = GROUP.match(line)
+        if group:
+            summary = group[4].strip()
+            groups[(group[1], group[2], bool(group[3]))] = "" if SUMMARY.match(summary) else summary
+    return groups, rows
+
+
+def run_folder(out, bench, corner, sample=None):
+    """Where signoff sim keeps one run of a bench."""
+    point = corner if sample is None else f"{corner}_sample_{sample}"
+    return pathlib.Path(out) / "spec" / bench / point
+
+
+# provenance
+
+def source_state(root):
+    """The commit, and whether circuits or configurations differ from it, for a generated line."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "rtl", "signoff"],
+                                 cwd=root, capture_output=True, text=True, check=True).stdout.split("\n")
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    changed = sorted(line[3:] for line in changed if line.strip())
+    if not changed:
+        return f"commit {commit}"
+    return f"commit {commit} with uncommitted changes to {', '.join(changed)}"
