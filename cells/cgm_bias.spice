@@ -7,7 +7,7 @@
 * amplifier gm follows 1/R. The rppd (about 109 kOhm) gives about 0.5 uA a branch at tt. Its
 * length centres the extracted gain between ss_cold and the fast, cold crossing.
 * M1 to M4 are 2 to 4 um long because their mismatch sets most of the gain spread: at
-* half these sizes it was 2.4% (one sigma) at ss_cold, now 1.4%.
+* half these sizes it was 2.4% (one sigma) at ss_cold, now 1.4% (schematic, amp_gain).
 XM1 VBN VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XM2 VBP VBN RS VSS sg13_lv_nmos w=64u l=2u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 * 2 um wide, 4 um long fingers, the unit of the amplifier current source

@@ -12,7 +12,8 @@ XMRP RESRSTB RESRST VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p
 * current source and enable
 * 3.5 times the bias mirror in the same fingers, about 2 uA at tt. With 2 um long fingers
 * here and in the mirror the gain at ss_cold was 14.2 and at ff_hot 19.6, against 16.2 and
-* 20.9 now (amp_gain, schematic), so the longer channel also narrows the corner spread.
+* 20.9 with 4 um and the same rppd (amp_gain, schematic), so the longer channel also
+* narrows the corner spread.
 XMCS SRC VBP VDDA VDDA sg13_lv_pmos w=28u l=4u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u
 * minimum length for the lowest leakage while the amplifier is off
 XMEP TOP AMPENB SRC VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

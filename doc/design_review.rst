@@ -152,3 +152,80 @@ Changes made during design
      - minor
      - RESRST also shorts the amplifier outputs in cycles 13 to 23, while CRES is disconnected.
      - ``amp_gain`` (zero-input window).
+
+Review of the first landed converter
+------------------------------------
+
+Cases found by running the landed converter on its schematic. Each names the run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The converter does not start at ff, 1.32 V and -40 C (bcs passives). The operating point,
+       gmin and source stepping and the transient operating point all fail. d_cosim holds every
+       logic output low until after its first time step, so the operating point saw every
+       loop-filter and top-plate switch open while RST_N was low, and the comparator side of
+       CINT2 hung on leakage alone.
+     - serious
+     - The bench ORs the inverted RST_N into TRACK, TOPRST, RESRST and LFRST ahead of their bridges,
+       as the logic asserts them under reset (``benches/ctrl_io.inc``). No cell changed.
+       ``doc/notes/adc_fast_cold_start.md`` has the scratch decks that located the node.
+     - The adc bench at that point with amp_core extracted (``signoff sim signoff/nilshape.toml adc
+       --corner ff_hot --at temp=-40``, outside CI): ramp_error 1.47 LSB. No CI corner visits it.
+   * - V2
+     - amp_gain read 15.1 / 17.5 / 19.7 at ss_cold / tt / ff_hot, the converter's own fit 13.5 /
+       16.8 / 19.0. The bench drove the top plates from a source, so the amplifier never saw the
+       floating DAC as its source. The spread from the slow hot to the fast cold end (13.3 to 23.7)
+       also used nearly all of the 12x to 24x row.
+     - serious
+     - amp_gain runs the loop filter at the converter's phases, resets the top plates through
+       topsw and makes the residue with a bottom-plate move, and reads CRES as the converter does.
+       The bias devices and the current source have four times their gate area, and the rppd
+       (209 um) centres the extracted gain. ``doc/notes/amp_core.md`` keeps the steps.
+     - amp_gain against the adc bench's loop_gain. Schematic: 18.6 / 15.7 / 20.2 against 18.5 /
+       15.4 / 20.2 at tt / ss_cold / ff_hot. Extracted (CI run): 17.8 / 14.9 / 19.2 against 17.7 /
+       14.6 / 19.3, and 22.5 against 22.4 at ff, 1.32 V and -40 C. Extracted gain over 20 samples:
+       14.25 to 19.43 at the locked corners, 13.77 to 23.05 at the slow hot and fast cold crossings
+       (``make crossed``).
+   * - V3
+     - amp_gain's operating point converged only through ngspice's transient fallback, behind a
+       1 Tohm shunt on every node.
+     - minor
+     - Every switch is closed for the first nanosecond and the shunt is gone. A ``.nodeset`` on
+       VBP and the outputs lets Newton's method start near the answer.
+     - amp_gain rows in CI. Of 105 extracted runs with these devices (three corners and the fast cold
+       crossing with their mismatch samples, the rppd at 209 or 213 um) 102 converged by Newton's method and three through
+       dynamic gmin stepping. None used source stepping or the transient operating point.
+   * - V4
+     - Under mismatch the amplifier's input offset exceeds the residues that the loop leaves, and
+       the noise-shaping check fitted the gain through zero. Three samples at tt read loop gains of
+       7 to 17 and filter errors of 43 to 140%, against 18.8 and 1.8% without mismatch (schematic, before the rppd was centred).
+     - minor
+     - The fit of CRES against the residue has an offset term.
+     - ``tests/test_measure.py`` (offset of either sign, and an unreversed slice under offset).
+       ``make adc_offset`` (``doc/adc_offset.md``): loop gain 17.6 to 18.0 and filter error 6.9 to
+       13.8% on the three samples, extracted.
+   * - X1
+     - The specification's ranges allow corners that the locked ones do not visit: slow and hot,
+       fast and cold, and passives against transistors.
+     - minor
+     - ``make crossed`` runs every block bench at four crossings, with 20 mismatch samples of the
+       gain at the slow hot and fast cold ends and of the bias start-up at tt and ss_cold. Before the
+       sizing of V2 the gain reached 24.31 at the fast cold end (schematic, samples up to 25.01).
+     - ``make crossed`` (``doc/crossed_corners.md``), outside CI. Every block bench meets its row or
+       design target at every crossing. The gain reaches 13.77 to 23.05 with its samples.
+   * - X2
+     - The bias start-up depends on the ratio of the start-up pull-down to its weak pull-up, a
+       matching question that a nominal run does not see.
+     - minor
+     - A row of the project's own, bias_startup_mismatch, holds 20 fixed-seed samples at tt to the
+       10 us limit.
+     - bias_startup_mismatch row in CI, and 20 samples at ss_cold in ``make crossed``.

@@ -231,6 +231,8 @@ def document(calls, sampled, state):
         *corner_rows,
         "",
         f"Netlists, as signoff sim states them: {netlists(list(calls.values()) + list(sampled.values()))}. "
+        "amp_core has its layout key in signoff/nilshape.toml, so it is simulated from its extraction, and "
+        "signoff's 'met on the schematic' means that another block of the bench is on its schematic. "
         "Each run's deck and log are in build/crossed/CORNER/spec/ and build/crossed/mismatch_BENCH_CORNER/spec/.",
         "",
         "A figure printed more than once (the gain of each sign, the delay of each decision) shows its worst value "

@@ -19,45 +19,56 @@ passive switched-capacitor integrators whose output is summed in front of the co
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads); no block is drawn yet, so there are no extracted figures. The model is not built yet.
-Each figure names the bench that printed it. They come from `signoff sim` runs of each bench at
-each corner, and the rows among them were printed again, unchanged, by the `signoff run` of
-`.ci/run` on a clean clone.
+amp_core is drawn, so every bench that holds it simulates its extraction, while the other blocks
+stay on their schematics with junction areas and estimated wire loads. The table gives each figure
+on the schematic (S) and with amp_core extracted (E). The extracted figures are those of the
+`signoff run` of `.ci/run` on a clean clone. The schematic figures come from `signoff sim ...
+--schematic` runs of the same design. The model is not built yet.
 
-| Figure | Bench | tt | ss_cold | ff_hot | Limit or design target |
-|---|---|---|---|---|---|
-| Ramp error, conversions 5 to 20 | adc | 1.43 LSB | 1.15 LSB | 1.43 LSB | at most 4 LSB |
-| Analog power (VDDA, VREF, VCM) | adc | 17.2 uW | 17.4 uW | 17.8 uW | at most 30 uW at tt |
-| Logic power (VDDD, boundary buffers), printed only | adc | 1.4 uW | 1.1 uW | 2.8 uW | |
-| Noise shaping, predicted against measured CINT2 steps | adc | 1.8 % | 1.6 % | 2.2 % | at most 20 % |
-| In-circuit amplifier gain, fitted from CRES against the residue | adc | 16.8 | 13.5 | 19.0 | |
-| Loop filter a1 and a2, from the coefficient run | adc | 0.267, 0.152 | 0.267, 0.151 | 0.268, 0.152 | |
-| Amplifier gain, both signs | amp_gain | 17.5 | 15.1 | 19.7 | 12 to 24 |
-| Amplifier gain, 20 mismatch samples | amp_gain | 16.8 to 18.1 | | | 12 to 24 |
-| Common-mode loop phase margin | amp_cm_loop | 82 deg | 83 deg | 82 deg | at least 45 deg |
-| Bias start-up, worse of 2 us and 10 ms ramps | bias_startup | 3.4 us | 4.8 us | 1.8 us | at most 10 us |
-| Comparator delay at 0.2 mV | comparator | 1.0 ns | 2.3 ns | 0.7 ns | target 12 ns at ss_cold |
-| DAC settling to 0.25 LSB after an MSB move | dac_settle | 4.2 ns | 5.2 ns | 3.2 ns | target 14 ns less switch delay |
+| Figure | Bench | tt S | tt E | ss_cold S | ss_cold E | ff_hot S | ff_hot E | Limit or design target |
+|---|---|---|---|---|---|---|---|---|
+| Ramp error, conversions 5 to 20 (LSB) | adc | 1.43 | 1.43 | 1.15 | 0.96 | 1.78 | 1.27 | at most 4 |
+| Analog power, VDDA, VREF and VCM (uW) | adc | 17.1 | 17.1 | 17.4 | 17.4 | 17.7 | 17.7 | at most 30 at tt |
+| Logic power, VDDD and boundary buffers (uW), printed only | adc | 1.4 | 1.5 | 1.1 | 1.1 | 2.8 | 2.8 | |
+| Noise shaping, predicted against measured CINT2 steps (%) | adc | 1.8 | 1.8 | 1.7 | 1.6 | 2.6 | 2.6 | at most 20 |
+| In-circuit gain, CRES against the residue | adc | 18.5 | 17.7 | 15.4 | 14.6 | 20.2 | 19.3 | |
+| Loop filter a1, a2 | adc | 0.267, 0.152 | 0.267, 0.152 | 0.267, 0.151 | 0.267, 0.151 | 0.268, 0.152 | 0.268, 0.152 | |
+| Amplifier gain, both signs | amp_gain | 18.6 | 17.8 | 15.7 | 14.9 | 20.2 | 19.2 | 12 to 24 |
+| Amplifier gain, 20 mismatch samples | amp_gain | 18.3 to 18.8 | 17.3 to 18.3 | 15.1 to 16.3 | 14.25 to 15.70 | 20.0 to 20.3 | 18.9 to 19.4 | 12 to 24 at tt |
+| Common-mode loop phase margin (deg) | amp_cm_loop | 81.6 | 82.2 | 82.5 | 82.9 | 81.4 | 82.1 | at least 45 |
+| Bias start-up, worse of 2 us and 10 ms ramps (us) | bias_startup | 4.3 | 4.4 | 5.6 | 5.7 | 2.1 | 2.0 | at most 10 |
+| Bias start-up, 20 mismatch samples (us) | bias_startup | 4.25 to 4.40 | 4.32 to 4.45 | 5.50 to 5.77 | 5.64 to 5.88 | 2.13 to 2.17 | | at most 10 at tt |
+| Comparator delay at 0.2 mV (ns) | comparator | 1.0 | | 2.3 | | 0.7 | | target 12 at ss_cold |
+| DAC settling to 0.25 LSB after an MSB move (ns) | dac_settle | 4.2 | | 5.2 | | 3.2 | | target 14 less switch delay |
 
-The SNDR rows and model agreement come from the behavioural model, which is not built yet, so
-they are open. The amplifier gain row is specified on the extracted layout of amp_core; until the
-core is drawn it is judged on the schematic.
+The rows bind at tt alone where the limit says so. The mismatch samples at ss_cold and ff_hot and
+the schematic figures come from `signoff sim` runs outside CI, and the extracted start-up samples
+at ss_cold from `make crossed`. The comparator and DAC hold no part of amp_core, so they have
+schematic figures only. The amplifier gain row is specified on the extracted layout of amp_core,
+and its own configuration, `signoff/amp_core.toml`, passes DRC, LVS and extraction (8,406 um2).
 
-At tt the 20 codes of the ramp (`adc`, schematic) are 523, 525, 524, 524, 525, 527, 525, 526, 528,
-527, 527, 528, 529, 529, 530, 529, 530, 531, 531 and 532, against a ramp that rises from 523.46
-to 531.49. The codes dither around the ramp as the loop shapes the quantization error. The
+The gain bench and the converter agree. amp_gain feeds the amplifier from floating top plates at
+the converter's phases, and the converter's own fit of CRES against the residue reads within 2%
+of it at every corner, on both netlists. Over the 20 samples at the locked corners the extracted
+gain holds 14.25 to 19.43, and `make crossed` (`doc/crossed_corners.md`) finds 13.77 to 23.05 with
+samples at the slow hot and fast cold ends, where the row allows 12 to 24.
+
+At tt the 20 codes of the ramp (`adc`, extracted amp_core) are 523, 525, 524, 524, 525, 527, 525,
+526, 528, 527, 527, 528, 529, 530, 528, 530, 530, 531, 531 and 532, against a ramp that rises from
+523.46 to 531.49. The codes dither around the ramp as the loop shapes the quantization error. The
 comparator-side parasitic Cp implied by the coefficient run is about 3 fF, well below the 20 fF
-that the loop was planned for.
+that the loop was planned for. Untrimmed, three mismatch samples at tt put the mean code error at
++0.17 to +1.25 LSB (`make adc_offset`, `doc/adc_offset.md`).
 
-The whole-converter run (`adc`: reset and 20 conversions, about 21 us) takes 1,364 to 1,402 CPU
-seconds of ngspice a corner, about 65 s a conversion, with three corners running side by side on
-this machine. The bench allows 47 minutes, twice the longest measured run. It sets a reltol of
-1e-3 for itself, which halves the number of time points. On three conversions at tt the residue,
-CRES and CINT1 voltages then moved by less than 15 uV against a run at 1e-4, and the full tt run
-gave the same codes and ramp error at both settings.
+The whole-converter run (`adc`: reset and 20 conversions, about 21 us) took 2,062 to 3,222
+CPU seconds of ngspice a corner in the CI run above, with the three corners side by side, and
+ff_hot was the slowest. The bench allows 108 minutes, twice that run. It sets a reltol of 1e-3
+for itself, which halves the number of time points. On three conversions at tt the residue, CRES and CINT1 voltages then moved by less than 15 uV against
+a run at 1e-4, and the full tt run gave the same codes and ramp error at both settings. The whole
+of `.ci/run` took 62 minutes on this 8-core machine, against an aim of 30, and the three adc
+corners take most of it.
 
-Open items, such as the model, the drawn amplifier core and the logic flow, are listed in
+Open items, such as the model, the logic bench and flow and the datasheet, are listed in
 `signoff/pending` and printed at the end of every CI run.
 
 ## Getting started
@@ -73,13 +84,23 @@ make test
 ```
 
 `make test` is what CI runs (`.ci/run`). Both call `tools/setup`, which installs `make`, `git` and
-NumPy (and `patch`) where they are missing and fails if a required tool is absent.
+NumPy (and `patch`) where they are missing and fails if a required tool is absent. `make all`
+builds the logic, a synthesis check and the layout of amp_core (`build/gds/amp_core.gds`).
 
 Required tools: ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`), Icarus Verilog 13, Yosys
-with `read_slang`, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy,
-and `signoff`, the project's sign-off command. `signoff` judges the benches against the
-specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item is on the pending list.
+with `read_slang`, KLayout with the kit's PCells, Magic and netgen (for LVS and extraction), the
+IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, and `signoff`, the
+project's sign-off command. `signoff` judges the benches against the specification's limits; its
+last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item is on the pending list.
+
+Longer runs stay out of CI and record their results in `doc/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossed` | Every block bench at four crossings of the specification's ranges, with mismatch samples | `doc/crossed_corners.md` |
+| `make adc_offset` | The whole converter at tt with three mismatch samples | `doc/adc_offset.md` |
+| `make png` | The picture of the drawn amp_core | `doc/amp_core_layout.png` |
 
 ## Blocks
 
@@ -104,14 +125,28 @@ decision was 1, with 527.5 at zero input and 1 LSB = 2 VREF/1056 = 1.894 mV diff
 VREF, VCM and the input must not rise before VDDA, because they would forward-bias the junctions of
 the PMOS switches.
 
+## Layout of amp_core
+
+The residue amplifier and its bias are drawn by `layout/amp_core.py`, a klayout.db script that
+places the kit's PCells and joins them with straight wires. The input pairs are common-centroid by
+finger, the split-tail pair sits together, the current source XMCS is interdigitated with the bias
+mirror, M1 and M2 of the constant-gm core form a 1:4 common-centroid group, and the rppd stands
+between dummies with the two decoupling capacitors beside the bias. Tap rings surround the core.
+`signoff/amp_core.toml` checks its DRC, LVS and extraction and holds the gain row on the extracted
+netlist, and `signoff/nilshape.toml` simulates that extraction in every bench that holds amp_core.
+`doc/notes/amp_core_layout.md` describes the floorplan.
+
+![amp_core layout](doc/amp_core_layout.png)
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block |
 | `rtl/` | `nilshape_ctrl.sv` and its d_cosim wrapper |
+| `layout/` | The layout script of amp_core and the script of its picture |
 | `benches/` | ngspice decks, the whole-converter command bench and its measurements |
-| `signoff/` | The configuration, the locked copy of the limits, and `pending` |
-| `tests/` | Tests of the measurement code, the DAC units and the logic; `cases/` holds Icarus benches |
-| `doc/` | Design review and design notes |
-| `tools/` | Set-up script |
+| `signoff/` | The configurations, the locked copy of the limits, and `pending` |
+| `tests/` | Tests of the measurement code, the DAC units and the logic; `cases/` holds Icarus benches, `faults/` the planted faults |
+| `doc/` | Design review, design notes, the records of the longer runs and the layout picture |
+| `tools/` | Set-up script and the scripts of the longer runs |

@@ -32,16 +32,21 @@ benches/ctrl_io.inc now ORs the inverted RST_N into TRACK, TOPRST, RESRST and LF
 
 ## Results
 
-These come from `signoff sim signoff/nilshape.toml adc --corner ff_hot --at temp=-40` and `--corner tt` after the fix (schematic, conversions 5 to 20 judged).
+After the fix the adc bench converts at ff, bcs, 1.32 V and -40 C. The run below is
+`signoff sim` of the adc bench at that point (`--corner ff_hot --at temp=-40`) on the landed
+design, with amp_core extracted and the other blocks on their schematics, beside the tt run of the
+same design on its schematic (`--corner tt --schematic`). Conversions 5 to 20 are judged.
 
-| Figure | ff, bcs, 1.32 V, -40 C | tt |
+| Figure | ff, bcs, 1.32 V, -40 C (extracted amp_core) | tt (schematic) |
 |---|---|---|
 | Codes 1 to 10 | 523 525 524 524 525 527 525 526 528 527 | 523 525 524 524 525 527 525 526 528 527 |
-| Codes 11 to 20 | 527 528 530 528 529 530 531 530 530 533 | 527 528 529 529 530 529 530 531 531 532 |
+| Codes 11 to 20 | 527 528 530 528 529 530 531 530 531 531 | 527 528 529 529 530 529 530 531 531 532 |
 | Ramp at the sampling edges | 523.45 to 531.50 | 523.46 to 531.49 |
-| ramp_error | 1.504 LSB | 1.427 LSB |
-| mean_error | 0.053 LSB | 0.054 LSB |
-| analog_power | 16.52 uW | 17.15 uW |
-| cpu_seconds | 2,360 | 2,241 |
+| ramp_error | 1.466 LSB | 1.427 LSB |
+| mean_error | -0.010 LSB | 0.054 LSB |
+| In-circuit gain (loop_gain) | 22.36 | 18.50 |
+| analog_power | 16.50 uW | 17.12 uW |
+| cpu_seconds | 2,423 | 2,120 |
 
-The tt codes and ramp error are the same as before the fix. Both runs shared the machine with other simulations (a load average near 11 on 8 cores), and their CPU time is about 1.6 times the 1,364 to 1,402 s measured on a quieter machine.
+Both runs shared the machine with other simulations (a load average near 12 on 8 cores), which
+inflates their CPU time.

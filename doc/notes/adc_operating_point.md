@@ -9,5 +9,8 @@ the matrix is singular.
 The deck now sets `.option rshunt=1e12`, which ngspice places from every node to ground. At 1 Tohm
 a plate pair that holds 50 mV leaks 0.05 pA between its plates, about 2 uV on 25 fF over a
 microsecond (0.001 LSB), and the common mode of a floating plate drifts with a 25 ms time constant.
-The amp_gain and amp_cm_loop benches, which load the amplifier with the loop filter, use the same
-option for the same reason.
+The amp_cm_loop bench, which loads the amplifier with the loop filter, uses the same option for
+the same reason. The amp_gain bench closes every switch for its first nanosecond instead, so it
+needs no shunt (amp_core.md). Since the reset phases follow RST_N from time zero
+(adc_fast_cold_start.md), the shunt in the adc deck only holds the common mode of the shorted
+plate pairs.

@@ -36,7 +36,7 @@ The switching nets are kept off the pair tracks. The AMPEN inverter and XMEN sit
 
 Each row has a Metal2 channel below and above it, and the two amplifier rows share the one between them. A net gets one track in a channel. Nets from the row above sit above the nets that join both rows, and these above the nets from the row below, wherever their spans overlap, and nets whose wires are 0.4 um apart can share a track. Nets that reach more than one channel, a port, a capacitor plate or the resistor rise on vertical Metal3 trunks. VDDA and VSS keep to the left end of the rows and end on the two rings at the top.
 
-XR is six straight 34 um rppd segments in series, with a dummy segment at each end whose two heads are tied to VSS. LVS merges the series segments into the schematic's 204 um and drops the shorted dummies. Each segment has its own two contact heads, which the rppd model counts at 70 Ohm each at 0.5 um width, so the drawn resistor is about 0.7 kOhm (0.7%) above the single device of the schematic. The extracted netlist keeps the six segments, so the simulations include this. XCN and XCP stand beside the bias rows. Their bottom plates are reached through a Metal5 tab and Via4, and their top plates through a TopMetal1 tab, a TopVia1 and a Metal5 island outside the bottom plate.
+XR is six straight rppd segments of 34.8 um in series, with a dummy segment at each end whose two heads are tied to VSS. LVS merges the series segments into the schematic's 209 um and drops the shorted dummies. Each segment has its own two contact heads, which the rppd model counts at 70 Ohm each at 0.5 um width, so the drawn resistor is about 0.7 kOhm (0.7%) above the single device of the schematic. The extracted netlist keeps the six segments, so the simulations include this. XCN and XCP stand beside the bias rows. Their bottom plates are reached through a Metal5 tab and Via4, and their top plates through a TopMetal1 tab, a TopVia1 and a Metal5 island outside the bottom plate.
 
 A ring of ptap1 (VSS) surrounds the core, 1 um from the outline of the rows and capacitors, and outside it a ring of ntap1 in its own n-well (VDDA). An ntap1 strip runs between neighbouring PMOS rows and a ptap1 strip between the two NMOS bias rows. The NMOS amplifier row lies next to the ring, well within the 20 um of LU.b. Every tap is 1 um wide. Every port is labelled on Metal3 in the top cell (text on 30/25 over a pin shape on 30/2).
 
@@ -62,16 +62,16 @@ The outputs carry 2.2 and 4.0 fF less than in the first cut and the feedback inp
 
 SRC and VBP grew with the mirror. XMCS now has fourteen 4 um fingers spread over two rows, so its drain track runs the width of both rows, and VBP gates 22 fingers there. The gate area of the bias devices is about four times that of the first cut, which is why the block did not shrink.
 
-The amp_gain bench was run on the extracted layout (`signoff sim signoff/amp_core.toml amp_gain -j 2 --out build/layout2/gain`) and on the schematic (the same with `--schematic --out build/layout2/gain_schematic`). The samples are 20 fixed-seed mismatch draws at tt (row amp_core_gain_mismatch), and each range covers the gain of both input signs.
+The gain below comes from the amp_gain bench on the landed design (rppd 209 um), extracted in the `signoff run` of `.ci/run` at tt and in `signoff sim signoff/nilshape.toml amp_gain` at ss_cold and ff_hot, and on the schematic with `--schematic`. The samples are 20 fixed-seed mismatch draws, and each range covers the gain of both input signs.
 
-| Corner | Gain, extracted | Gain, schematic | Output offset, extracted |
-|---|---|---|---|
-| tt | 18.45 | 19.25 | -0.14 mV |
-| ss_cold | 15.35 | 16.19 | -0.26 mV |
-| ff_hot | 19.89 | 20.90 | -0.08 mV |
-| tt, 20 samples | 18.04 to 18.85, mean 18.46, sigma 0.21 | 19.05 to 19.74, mean 19.30, sigma 0.17 | sigma 25 mV |
+| Corner | Gain, extracted | Gain, schematic |
+|---|---|---|
+| tt | 17.84 | 18.60 |
+| ss_cold | 14.89 | 15.70 |
+| ff_hot | 19.22 | 20.16 |
+| tt, 20 samples | 17.30 to 18.27 | 18.32 to 18.80 |
 
-The extracted gain is 4.2 to 5.2% below the schematic at every corner, against 9% in the first cut, and ss_cold keeps 3.4 of margin to the row's limit of 12.
+The extracted gain is 4 to 5% below the schematic at every corner, against 9% in the first cut.
 
 ## DRC failure: Metal2 area of a lone track
 
