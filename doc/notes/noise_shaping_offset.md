@@ -22,5 +22,5 @@ tt). CRES is then G (r + offset), and a fit through zero takes most of the offse
 `tests/test_measure.py` checks an offset of either sign, larger than every residue, and that an
 unreversed CRES B slice is still caught under that offset. On the landed design the three samples
 read loop gains of 17.6 to 18.0 and filter errors of 6.9 to 13.8% (`make adc_offset`, extracted
-amp_core, `doc/adc_offset.md`). The row itself runs at the nominal corners only, where the
-figures did not move (1.8, 1.6 and 2.6% in the CI run).
+amp_core, `doc/adc_offset.md`). The row itself runs at the nominal corners only, where it
+reads 1.8, 1.6 and 2.6% at tt, ss_cold and ff_hot in the CI run.
