@@ -1,13 +1,17 @@
-// Conversions of known DC inputs through nilshape_ctrl and an ideal comparator
+// nilshape_ctrl around a behavioural converter: DAC, comparator and loop filter
 
 `timescale 1ns / 1ps
 
 module tb_nilshape_ctrl;
 
   parameter int AMP_CYCLES = 2;
-  parameter int CONVERSIONS = 160;
 
-  localparam real PERIOD = 31.25;
+  localparam real PERIOD      = 31.25;
+  localparam int  SPREAD      = 160;
+  localparam int  DC_INPUTS   = 2;
+  localparam int  DC_SETTLE   = 8;
+  localparam int  DC_AVERAGED = 32;
+  localparam int  CONVERSIONS = SPREAD + DC_INPUTS * (DC_SETTLE + DC_AVERAGED);
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -20,11 +24,26 @@ module tb_nilshape_ctrl;
 
   always #(PERIOD / 2) clk = !clk;
 
-  // Ideal comparator
-  // The input x and the DAC level are in LSB of the code, 0 to 1055 with
-  // 527.5 at zero differential input. Each decision moves the DAC by half
-  // its weight, so the level after the last decision equals the code.
-  real x = 527.5;
+  // Converter model
+  // Voltages are in LSB at the input, with 527.5 at zero differential input.
+  // The amplifier integrates the top-plate residue onto CRES for as long as
+  // AMPEN is high, so two periods give the gain of 17 we aim at. Each CRES
+  // slice shares charge with CINT1 (a1 = 1/4) and then CINT2 (a2 = 1/7, no
+  // Cp), and the two reversed slices put twice the CINT2 state on the
+  // comparator. The amplifier clips at 100 LSB, as the real one saturates,
+  // so that inputs beyond the ends do not wind the loop up.
+  localparam real GAIN_PER_NS = 17.0 / (2 * PERIOD);
+  localparam real A1          = 0.25;
+  localparam real A2          = 1.0 / 7.0;
+  localparam real AMP_LIMIT   = 100.0;
+
+  real x         = 527.5;
+  real sampled   = 527.5;
+  real cres      = 0.0;
+  real cint1     = 0.0;
+  real cint2     = 0.0;
+  real amp_start = -1.0;
+  real sensed_at_sample;
   bit  early_errors = 0;
 
   function automatic real dac_level(input logic [10:0] rise, input logic [10:0] fall);
@@ -38,24 +57,74 @@ module tb_nilshape_ctrl;
     end
   endfunction
 
+  function automatic real loop_input();
+    loop_input = 2.0 * cint2;
+  endfunction
+
+  // Sampling
+  // CINT2 has taken its last charge in INT2, so the loop's share of the
+  // comparator input holds from here to the last decision.
+  always @(negedge toprst) begin
+    sampled = x;
+    sensed_at_sample = x + loop_input();
+  end
+
+  always @(posedge ampen)
+    amp_start = $realtime;
+
+  // AMPEN also falls from x when reset is first asserted, before any window.
+  always @(negedge ampen) begin
+    if (resrst !== 1'b1 && amp_start >= 0.0) begin
+      cres += GAIN_PER_NS * ($realtime - amp_start) * (sampled - dac_level(up, dn));
+      if (cres > AMP_LIMIT)
+        cres = AMP_LIMIT;
+      if (cres < -AMP_LIMIT)
+        cres = -AMP_LIMIT;
+    end
+  end
+
+  always @(posedge resrst)
+    cres = 0.0;
+
+  always @(posedge lfrst) begin
+    cint1 = 0.0;
+    cint2 = 0.0;
+  end
+
+  always @(posedge int1) begin
+    cint1 = A1 * cres + (1.0 - A1) * cint1;
+    cres = cint1;
+  end
+
+  always @(posedge int2) begin
+    cint2 = A2 * cres + (1.0 - A2) * cint2;
+    cres = cint2;
+  end
+
+  // Comparator
   // With early_errors set, the first five decisions come out wrong whenever
   // the input is within 12 LSB of the DAC level. The redundant weight covers
   // 16 LSB, so the code must still land within half an LSB.
   always @(posedge cmpclk) begin
     real         level;
+    real         sensed;
     bit          decision;
     logic [10:0] decided;
     level = dac_level(up, dn);
-    decision = x > level;
+    sensed = sampled + loop_input();
+    decision = sensed > level;
     decided = up | dn;
-    if (early_errors && $countones(decided) < 5 && (x - level < 12.0 && level - x < 12.0))
+    if (early_errors && $countones(decided) < 5 && (sensed - level < 12.0 && level - sensed < 12.0))
       decision = !decision;
     #2 dec = decision;
   end
 
-  // Input sequence
+  // Inputs
+  // Both ends and beyond, a fine ramp through zero, random levels over the
+  // whole range, then two steady inputs whose mean code must follow the
+  // input, as it only does with the loop filter at work.
   int unsigned seed = 32'd20251;
-  int          code_failures = 0;
+  real         steady [DC_INPUTS] = '{312.3, 743.71};
 
   function automatic real next_input(input int index);
     seed = seed * 32'd1103515245 + 32'd12345;
@@ -66,25 +135,48 @@ module tb_nilshape_ctrl;
       3: next_input = 527.6;
       4: next_input = -6.0;
       5: next_input = 1061.0;
+      6: next_input = 0.6;
+      7: next_input = 1054.4;
       default:
-        if (index < 40)
-          next_input = 503.3 + 0.83 * index;
-        else
+        if (index < 48)
+          next_input = 511.1 + 0.83 * (index - 8);
+        else if (index < SPREAD)
           next_input = (seed >> 8) % 105500 / 100.0 + 0.003;
+        else
+          next_input = steady[(index - SPREAD) / (DC_SETTLE + DC_AVERAGED)];
     endcase
   endfunction
 
+  // Checks
+  int  checked       = 0;
+  int  code_failures = 0;
+  int  dc_failures   = 0;
+  real code_sum;
+
   task automatic check_code(input int index);
-    bit good;
-    if (x <= 0.0)
+    real sensed;
+    bit  good;
+    sensed = sensed_at_sample;
+    if (sensed <= 0.0)
       good = code === 11'd0;
-    else if (x >= 1055.0)
+    else if (sensed >= 1055.0)
       good = code === 11'd1055;
     else
-      good = !$isunknown(code) && x - code <= 0.5 && code - x <= 0.5;
+      good = !$isunknown(code) && sensed - code <= 0.5 && code - sensed <= 0.5;
+    checked++;
     if (!good) begin
       code_failures++;
-      $display("FAIL conversion %0d: input %.3f LSB gave code %0d", index, x, code);
+      if (code_failures <= 20)
+        $display("FAIL conversion %0d: input %.3f LSB and loop %.3f LSB gave code %0d",
+                 index, x, sensed - x, code);
+    end
+  endtask
+
+  task automatic check_mean(input int which, input real mean);
+    if (mean - steady[which] > 0.1 || steady[which] - mean > 0.1) begin
+      dc_failures++;
+      $display("FAIL steady input %.3f LSB: mean code %.3f over %0d conversions",
+               steady[which], mean, DC_AVERAGED);
     end
   endtask
 
@@ -94,15 +186,28 @@ module tb_nilshape_ctrl;
     #7 rst_n = 1'b1;
 
     for (int index = 0; index < CONVERSIONS; index++) begin
+      int position;
       x = next_input(index);
       early_errors = index % 3 == 2;
       @(posedge valid);
       #1 check_code(index);
+
+      position = (index - SPREAD) % (DC_SETTLE + DC_AVERAGED);
+      if (index >= SPREAD && position == DC_SETTLE)
+        code_sum = 0.0;
+      if (index >= SPREAD && position >= DC_SETTLE)
+        code_sum += code;
+      if (index >= SPREAD && position == DC_SETTLE + DC_AVERAGED - 1)
+        check_mean((index - SPREAD) / (DC_SETTLE + DC_AVERAGED), code_sum / DC_AVERAGED);
     end
 
     repeat (8) @(posedge clk);
-    $display("checked = %0d", monitor.conversions);
-    $display("failures = %0d", monitor.failures + code_failures);
+    if (monitor.conversions < checked) begin
+      code_failures++;
+      $display("FAIL the monitor saw %0d whole frames for %0d codes", monitor.conversions, checked);
+    end
+    $display("checked = %0d", checked);
+    $display("failures = %0d", monitor.failures + code_failures + dc_failures);
     $display("unknown_outputs = %0d", monitor.unknowns);
     $finish;
   end

@@ -1,11 +1,14 @@
-// Reset of nilshape_ctrl asserted in every phase that holds loop-filter charge
+// Reset of nilshape_ctrl asserted at a random point of every half cycle of the frame
 
 `timescale 1ns / 1ps
 
 module tb_nilshape_reset;
 
+  parameter int unsigned SEED = 32'd4242;
+
   localparam int  AMP_CYCLES = 2;
   localparam real PERIOD     = 31.25;
+  localparam real HALF       = PERIOD / 2;
 
   logic        clk;
   logic        rst_n;
@@ -22,12 +25,13 @@ module tb_nilshape_reset;
 
   task automatic fail(input string what);
     failures++;
-    $display("FAIL %.3f ns: %s", $realtime, what);
+    if (failures <= 40)
+      $display("FAIL %.3f ns: %s", $realtime, what);
   endtask
 
   // Held-reset state
   // Every output must be known, the amplifier and both integrator switches
-  // open, and the CRES, CINT1 and CINT2 shorts closed.
+  // open, the CRES, CINT1 and CINT2 shorts closed and the frame in track.
   task automatic check_held(input string name);
     logic [41:0] all_outputs;
     all_outputs = {track, toprst, cmpclk, ampen, resrst, int1, int2, lfrst, up, dn, code, valid};
@@ -41,8 +45,8 @@ module tb_nilshape_reset;
       fail($sformatf("%s: ampen %b int1 %b int2 %b cmpclk %b under reset", name, ampen, int1, int2, cmpclk));
     if (track !== 1'b1 || toprst !== 1'b1)
       fail($sformatf("%s: track %b toprst %b under reset", name, track, toprst));
-    if (up !== '0 || dn !== '0)
-      fail($sformatf("%s: up %b dn %b under reset", name, up, dn));
+    if (up !== '0 || dn !== '0 || valid !== 1'b0)
+      fail($sformatf("%s: up %b dn %b valid %b under reset", name, up, dn, valid));
   endtask
 
   // Clock and comparator
@@ -52,8 +56,13 @@ module tb_nilshape_reset;
   initial begin
     wait (clock_running);
     clk = 1'b0;
-    forever #(PERIOD / 2) clk = !clk;
+    forever #(HALF) clk = !clk;
   end
+
+  realtime last_edge = 0;
+
+  always @(clk)
+    last_edge = $realtime;
 
   always @(posedge cmpclk) begin
     logic [10:0] decided;
@@ -61,36 +70,50 @@ module tb_nilshape_reset;
     #2 dec = $countones(decided) % 2 == 0;
   end
 
-  // Edge times of the first frame after release
+  // Random numbers
+  int unsigned state = SEED;
+
+  function automatic real uniform(input real low, input real high);
+    state = state * 32'd1103515245 + 32'd12345;
+    uniform = low + (high - low) * ((state >> 8) % 1000000) / 1000000.0;
+  endfunction
+
+  // First frame after release
+  // Each watcher keeps the first edge after the start of cycle 0.
+  realtime start = 0;
+  realtime toprst_fall, track_fall, cmpclk_rise, ampen_rise, ampen_fall, int1_rise, valid_rise;
+  int      pulses;
+  bit      watching = 0;
+
+  always @(negedge toprst) if (watching && toprst_fall < 0) toprst_fall = $realtime - start;
+  always @(negedge track)  if (watching && track_fall < 0)  track_fall  = $realtime - start;
+  always @(posedge cmpclk) if (watching && cmpclk_rise < 0) cmpclk_rise = $realtime - start;
+  always @(posedge ampen)  if (watching && ampen_rise < 0)  ampen_rise  = $realtime - start;
+  always @(negedge ampen)  if (watching && ampen_fall < 0)  ampen_fall  = $realtime - start;
+  always @(posedge int1)   if (watching && int1_rise < 0)   int1_rise   = $realtime - start;
+  always @(posedge valid)  if (watching && valid_rise < 0)  valid_rise  = $realtime - start;
+  always @(posedge cmpclk) if (watching) pulses++;
+
   function automatic bit off_time(input realtime measured, input real cycles);
     off_time = measured - cycles * PERIOD > 0.001 || cycles * PERIOD - measured > 0.001;
   endfunction
 
   task automatic check_first_frame(input string name);
-    realtime start, toprst_fall, track_fall, cmpclk_rise, ampen_rise, ampen_fall, int1_rise, valid_rise;
-    int pulses;
-
     // Cycle 0 starts on the second rising edge after release.
     @(posedge clk);
     @(posedge clk);
     start = $realtime;
-
-    fork
-      begin @(negedge toprst); toprst_fall = $realtime - start; end
-      begin @(negedge track);  track_fall  = $realtime - start; end
-      begin @(posedge cmpclk); cmpclk_rise = $realtime - start; end
-      begin @(posedge ampen);  ampen_rise  = $realtime - start; end
-      begin @(negedge ampen);  ampen_fall  = $realtime - start; end
-      begin @(posedge int1);   int1_rise   = $realtime - start; end
-      begin @(posedge valid);  valid_rise  = $realtime - start; end
-      begin
-        pulses = 0;
-        repeat (32) begin
-          @(posedge clk);
-          #1 if (cmpclk === 1'b1) pulses++;
-        end
-      end
-    join
+    toprst_fall = -1;
+    track_fall  = -1;
+    cmpclk_rise = -1;
+    ampen_rise  = -1;
+    ampen_fall  = -1;
+    int1_rise   = -1;
+    valid_rise  = -1;
+    pulses = 0;
+    watching = 1;
+    repeat (32) @(posedge clk);
+    #1 watching = 0;
 
     if (off_time(toprst_fall, 12))
       fail($sformatf("%s: toprst fell %.3f ns after cycle 0", name, toprst_fall));
@@ -111,21 +134,36 @@ module tb_nilshape_reset;
   endtask
 
   // One reset case
-  // Reset is asserted a given time into a cycle, held, checked every
-  // nanosecond, then released between clock edges.
-  task automatic reset_case(input string name, input int cycle, input real offset, input real hold);
+  // Reset falls at a random point of the given half cycle and stays low from
+  // a fraction of a nanosecond to five cycles, while the held state is
+  // checked every nanosecond. The release is kept 0.5 ns from any clock
+  // edge, because which edge the synchroniser takes then depends on timing
+  // that a zero-delay simulation does not have.
+  task automatic reset_case(input int cycle, input int half);
+    string   name;
     realtime release_time;
+    real     offset;
 
-    wait (monitor.cycle == cycle);
+    if (half)
+      name = $sformatf("cycle %0d, clock low", cycle);
+    else
+      name = $sformatf("cycle %0d, clock high", cycle);
+    do begin
+      @(posedge clk or negedge clk);
+      #0.001;
+    end while (monitor.cycle != cycle || monitor.half != half);
+    offset = uniform(0.05, HALF - 0.1);
     #(offset) rst_n = 1'b0;
-    #0.05 check_held({name, " at assertion"});
+    #0.01 check_held({name, " at assertion"});
 
-    release_time = $realtime + hold;
-    while ($realtime < release_time) begin
+    release_time = $realtime + uniform(0.2, 5 * PERIOD);
+    while ($realtime + 1.0 < release_time)
       #1 check_held(name);
-    end
-    rst_n = 1'b1;
+    #(release_time - $realtime);
+    while ($realtime - last_edge < 0.5 || last_edge + HALF - $realtime < 0.5)
+      #0.5;
     check_held({name, " at release"});
+    rst_n = 1'b1;
 
     check_first_frame(name);
     reset_cases++;
@@ -134,29 +172,26 @@ module tb_nilshape_reset;
   initial begin
     // No clock edge has been seen yet, and clk and dec are still unknown.
     #1 rst_n = 1'b0;
-    #0.05 check_held("power-up");
+    #0.01 check_held("power-up");
     #5 clock_running = 1;
     #(3.3 * PERIOD) rst_n = 1'b1;
     dec = 1'b0;
     check_first_frame("power-up");
+    reset_cases++;
 
-    reset_case("amplifier window", 24, 10.0, 4.4 * PERIOD);
-    reset_case("amplifier window end", 25, 20.0, 2.7 * PERIOD);
-    reset_case("int1", 27, 3.0, 5.5 * PERIOD);
-    reset_case("int2", 7, 7.0, 3.2 * PERIOD);
-    reset_case("sar, clock high", 18, 4.0, 6.6 * PERIOD);
-    reset_case("short pulse", 26, 5.0, 4.0);
+    for (int cycle = 0; cycle < 32; cycle++)
+      for (int half = 0; half < 2; half++)
+        reset_case(cycle, half);
 
     repeat (40) @(posedge clk);
     $display("reset_cases = %0d", reset_cases);
-    $display("checked = %0d", monitor.conversions);
     $display("failures = %0d", failures + monitor.failures);
     $display("unknown_outputs = %0d", unknowns + monitor.unknowns);
     $finish;
   end
 
   initial begin
-    #(PERIOD * 32 * 20);
+    #(PERIOD * 32 * 300);
     $display("FAIL timeout");
     $finish;
   end

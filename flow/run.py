@@ -1,0 +1,138 @@
+"""nilshape_ctrl through the stock OpenROAD flow, then timing at the slow and fast corners."""
+
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+PLATFORM = "ihp-sg13g2"
+DESIGN = "nilshape_ctrl"
+CORNERS = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+TOOLS = ["make", "yosys", "openroad", "klayout"]
+NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+class ReportError(Exception):
+    pass
+
+
+def route_violations(log):
+    """Violations left by the detailed router, from its last count in the route log."""
+    if re.search(r"^\[ERROR", log, re.M):
+        raise ReportError("the route log has an error")
+    counts = []
+    for line in log.splitlines():
+        if "DRT-0199" in line:
+            match = re.fullmatch(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*", line)
+            if not match:
+                raise ReportError(f"unreadable line: {line!r}")
+            counts.append(int(match.group(1)))
+    if not counts:
+        raise ReportError("the route log has no violation count")
+    if not re.search(r"^\[INFO DRT-0198\] Complete detail routing\.", log, re.M):
+        raise ReportError("the route log does not reach the end of detailed routing")
+    return counts[-1]
+
+
+def worst_slacks(report):
+    """Setup and hold slack (ns) from OpenSTA's report_worst_slack at one corner."""
+    slacks = {}
+    for kind, name in (("max", "setup"), ("min", "hold")):
+        found = re.findall(rf"^worst slack {kind} {NUMBER}\s*$", report, re.M)
+        if len(found) != 1:
+            raise ReportError(f"expected one 'worst slack {kind}' line, found {len(found)}")
+        slacks[name] = float(found[0])
+    return slacks
+
+
+def worse_of(by_corner):
+    """The smaller setup and hold slack over the corners."""
+    if not by_corner:
+        raise ReportError("no corner was timed")
+    return {name: min(slacks[name] for slacks in by_corner.values()) for name in ("setup", "hold")}
+
+
+def run(command, log, **options):
+    with open(log, "w") as output:
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, **options)
+    if result.returncode != 0:
+        sys.exit(f"logic_flow: {command[0]} exited with {result.returncode}, see {log}")
+    return pathlib.Path(log).read_text(errors="replace")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    flow_home = os.environ.get("FLOW_HOME")
+    if not folder or not flow_home:
+        sys.exit("logic_flow: SIGNOFF_DIR and FLOW_HOME must be set")
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        sys.exit(f"logic_flow: {', '.join(missing)} not on PATH")
+    makefile = pathlib.Path(flow_home) / "Makefile"
+    platform = pathlib.Path(flow_home) / "platforms" / PLATFORM
+    if not makefile.is_file() or not platform.is_dir():
+        sys.exit(f"logic_flow: no stock flow for {PLATFORM} in {flow_home}")
+
+    work = pathlib.Path(folder).resolve() / "flow"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+
+    # Flow
+    # make runs from our own folder because the final report's extraction
+    # writes a scratch file into the working directory.
+    # A stray DESIGN_ or PLATFORM variable in our environment would override the configuration.
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith(("DESIGN_", "WORK_HOME", "FLOW_VARIANT", "PLATFORM"))}
+    start, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    run(["make", "-f", str(makefile), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
+         "NUM_CORES=2", "finish"], work / "flow.log", cwd=work, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.monotonic() - start
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    route_log = logs / "5_2_route.log"
+    for needed in (route_log, results / "6_final.odb", results / "6_final.spef"):
+        if not needed.is_file():
+            sys.exit(f"logic_flow: the flow left no {needed}")
+
+    # Timing, one corner loaded at a time
+    by_corner = {}
+    for corner, liberty in CORNERS.items():
+        timing_env = dict(environment, LIBERTY=str(platform / "lib" / liberty), ODB=str(results / "6_final.odb"),
+                          SPEF=str(results / "6_final.spef"), SDC=str(FLOW / "constraint.sdc"))
+        report = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "sta.tcl")],
+                     work / f"sta_{corner}.log", cwd=work, env=timing_env)
+        try:
+            by_corner[corner] = worst_slacks(report)
+        except ReportError as error:
+            sys.exit(f"logic_flow: {corner} corner: {error}, see {work / f'sta_{corner}.log'}")
+
+    try:
+        violations = route_violations(route_log.read_text(errors="replace"))
+    except ReportError as error:
+        sys.exit(f"logic_flow: {error}, see {route_log}")
+    worst = worse_of(by_corner)
+
+    for corner, slacks in by_corner.items():
+        print(f"{corner}: setup {slacks['setup']:.4f} ns, hold {slacks['hold']:.4f} ns")
+    print(f"route_violations = {violations}")
+    print(f"setup_slack = {worst['setup']:.4f}")
+    print(f"hold_slack = {worst['hold']:.4f}")
+    print(f"wall_seconds = {wall:.0f}")
+    print(f"cpu_seconds = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    main()
