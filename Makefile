@@ -2,12 +2,13 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 export TMPDIR ?= /tmp
 
 CONFIG := signoff/nilshape.toml
 RTL := rtl/nilshape_ctrl.sv rtl/nilshape_cosim.sv
 
-.PHONY: all setup rtl synth gds png adc check test pending clean crossed adc_offset
+.PHONY: all setup rtl synth gds plots adc model logic flow check test pending clean crossed adc_offset
 
 all: rtl synth gds
 
@@ -35,14 +36,27 @@ build/gds/amp_core.gds: layout/amp_core.py
 
 gds: build/gds/amp_core.gds
 
-# picture of the drawn core for the README
-png: gds
-	$(KLAYOUT) -r layout/amp_core_png.py
+# the datasheet's curves and the picture of the drawn core, from the runs of signoff run
+PLOT_RUNS ?= build/signoff/nilshape
+
+plots: setup gds
+	python3 tools/plots.py $(PLOT_RUNS)
 
 # the whole converter at typical: codes and figures
 adc: setup all
 	signoff sim $(CONFIG) adc --corner tt
 	grep -h "^conversion" build/signoff/nilshape.sim.adc/spec/adc/tt/command.log
+
+# the model at typical: block runs, then 50 mismatch draws of the tone
+model: setup all
+	signoff sim $(CONFIG) model --corner tt
+
+# the logic bench and the stock flow
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
+
+flow: setup
+	signoff sim $(CONFIG) logic_flow --corner tt
 
 # own tests: measurements, DAC units, logic
 check: setup all

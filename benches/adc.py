@@ -1,4 +1,5 @@
-"""Whole converter on transistors with its logic: reset, then an 8 LSB ramp over 20 conversions."""
+"""Whole converter on transistors with its logic: reset, then an 8 LSB ramp over 20 conversions,
+and the model on the same ramp with parameters from its own block runs."""
 
 import os
 import pathlib
@@ -9,6 +10,7 @@ import sys
 import numpy as np
 
 from benches import measure
+from model import blocks, loop, static
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 31.25e-9
@@ -88,9 +90,10 @@ def deck(env, vvp, stop):
 .include {env['SIGNOFF_NETLIST']}
 .include {stdcells}
 
-* A looser reltol than the block benches halves the time points. On three conversions at tt
-* the residue, CRES and CINT1 voltages moved by less than 15 uV (0.01 LSB at the input).
-.option reltol=1e-3
+* A looser reltol than the block benches halves the time points, and trapezoidal integration,
+* looser absolute tolerances and a 2 ns step limit take another 30% off. On five conversions at
+* tt the codes stayed the same, and CRES and CINT1 moved by less than 0.2%.
+.option reltol=1e-3 method=trap vntol=1e-5 abstol=1e-11
 .include {ROOT / 'cells' / 'nilshape.spice'}
 
 * supplies behind their source impedances
@@ -124,7 +127,7 @@ XDUT {ports} nilshape
 .option rshunt=1e12
 
 .save {saves}
-.tran 0.5n {stop} 0 1n
+.tran 0.5n {stop} 0 2n
 .control
 run
 set wr_singlescale
@@ -135,73 +138,15 @@ wrdata waves.txt {saves}
 """
 
 
-def coefficient_deck(env):
-    """Loop filter with its real neighbours, stepped through two frames of opposite sign."""
-    vdd, vcm = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VCM"])
-    swing = 0.05
-
-    def phases(*windows):
-        points = []
-        for start, stop in windows:
-            if start > 0:
-                points += [f"{start * PERIOD:.4e} 0", f"{start * PERIOD + 1e-10:.4e} {vdd}"]
-            else:
-                points += [f"0 {vdd}"]
-            points += [f"{stop * PERIOD:.4e} {vdd}", f"{stop * PERIOD + 1e-10:.4e} 0"]
-        return "PWL(" + ("0 0 " if windows[0][0] > 0 else "") + " ".join(points) + ")"
-
-    flip, flipped = f"{13 * PERIOD:.4e}", f"{13 * PERIOD + 1e-10:.4e}"
-    return f"""nilshape loop filter coefficients
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-VSUPA VDDA 0 {vdd}
-VSUPCM VCM 0 {vcm}
-VHOLD TOPRST 0 {vdd}
-VLOW CLKLOW 0 0
-.option rshunt=1e12
-VAMPP AMPP 0 PWL(0 {vcm + swing} {flip} {vcm + swing} {flipped} {vcm - swing})
-VAMPN AMPN 0 PWL(0 {vcm - swing} {flip} {vcm - swing} {flipped} {vcm + swing})
-VLFRST LFRST 0 {phases((0, 1), (13, 14))}
-VRESRST RESRST 0 {phases((1, 2), (14, 15))}
-VAMPEN AMPEN 0 {phases((3, 5), (16, 18))}
-VINT1 INT1 0 {phases((6, 7), (19, 20))}
-VINT2 INT2 0 {phases((9, 12), (22, 25))}
-XTOP TOPP TOPN VCM TOPRST VDDA 0 topsw
-XLF TOPP TOPN CMPP CMPN AMPP AMPN AMPEN RESRST INT1 INT2 LFRST VDDA 0 loopfilter
-XCMP CMPN CMPP CLKLOW DECA VDDA 0 comparator
-.tran 0.1n {26 * PERIOD:.4e} 0 0.5n
-.control
-run
-let cres = v(xlf.rap) - v(xlf.ran)
-let x1 = v(xlf.iap) - v(xlf.ian)
-let x2 = (v(cmpp) - v(topp)) - (v(cmpn) - v(topn))
-meas tran cres_plus find cres at={5.9 * PERIOD:.4e}
-meas tran x1_plus find x1 at={7.5 * PERIOD:.4e}
-meas tran x2_plus find x2 at={12.5 * PERIOD:.4e}
-meas tran cres_minus find cres at={18.9 * PERIOD:.4e}
-meas tran x1_minus find x1 at={20.5 * PERIOD:.4e}
-meas tran x2_minus find x2 at={25.5 * PERIOD:.4e}
-echo "coefficients $&cres_plus $&x1_plus $&x2_plus $&cres_minus $&x1_minus $&x2_minus"
-.endc
-.end
-"""
-
-
-def coefficients(env, folder):
-    """a1 and a2 of the loop filter at this corner, parasitics included."""
-    (folder / "coefficients.sp").write_text(coefficient_deck(env))
-    result = subprocess.run(["ngspice", "-b", "coefficients.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "coefficients.log").write_text(result.stdout + result.stderr)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("coefficients ")]
-    if result.returncode != 0 or len(lines) != 1:
-        sys.exit("adc: the loop filter coefficient run failed, see coefficients.log")
+def model_parameters(folder):
+    """The model's parameters from this bench's own block runs at the corner."""
+    folder.mkdir(exist_ok=True)
     try:
-        cres_plus, x1_plus, x2_plus, cres_minus, x1_minus, x2_minus = map(float, lines[0].split()[1:])
-    except ValueError:
-        sys.exit(f"adc: unreadable coefficients: {lines[0]}")
-    a1 = (x1_plus - x1_minus) / (cres_plus - cres_minus)
-    a2 = (x2_plus - x2_minus) / (2 * (x1_plus - x1_minus))
-    return a1, a2
+        params, _ = blocks.parameters(blocks.environment(), folder, static.TABLE)
+    except (blocks.BlockError, loop.ParameterError, static.StaticError) as error:
+        sys.exit(f"adc: model block runs: {error}")
+    (folder / "parameters.json").write_text(params.to_json())
+    return params
 
 
 def main():
@@ -211,22 +156,32 @@ def main():
     spiceinit(folder)
     stop = RESET_END + (CONVERSIONS + 1) * CYCLES * PERIOD + 4 * PERIOD
     (folder / "adc.sp").write_text(deck(env, vvp, stop))
-    result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    with open(folder / "ngspice.log", "w") as log:
+        transient = subprocess.Popen(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log,
+                                     stderr=subprocess.STDOUT)
+
+    # The model's block runs take a minute, so they run beside the transient.
+    try:
+        params = model_parameters(folder / "model")
+    except BaseException:
+        transient.kill()
+        transient.wait()
+        raise
+
+    returncode = transient.wait()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        print(result.stdout[-3000:], result.stderr[-3000:])
+    if returncode != 0:
+        print((folder / "ngspice.log").read_text()[-3000:])
         sys.exit("adc: ngspice failed, see ngspice.log")
 
     time, columns = measure.read_wrdata(folder / "waves.txt", list(PROBES.values()))
     if time[-1] < 0.999 * stop:
         sys.exit(f"adc: the transient stopped at {time[-1]:.3e} s of {stop:.3e} s")
     waves = {label: columns[probe] for label, probe in PROBES.items()}
-    a1, a2 = coefficients(env, folder)
-    report(env, time, waves, cpu.ru_utime + cpu.ru_stime, a1, a2)
+    report(env, time, waves, cpu.ru_utime + cpu.ru_stime, params)
 
 
-def report(env, time, waves, cpu_seconds, a1, a2):
+def report(env, time, waves, cpu_seconds, params):
     vddd, vref = float(env["SIGNOFF_VDDD"]), float(env["SIGNOFF_VREF"])
     lsb = 2 * vref / UNITS
     codes = measure.read_codes(time, waves["valid"], [waves[name] for name in CODE_BITS], vddd)
@@ -239,9 +194,19 @@ def report(env, time, waves, cpu_seconds, a1, a2):
         sys.exit(f"adc: {len(starts)} frame starts, {len(samples)} sampling edges and "
                  f"{len(codes)} codes, where {CONVERSIONS} conversions are needed")
     difference = waves["vinp"] - waves["vinn"]
-    expected = [UNITS / 2 - 0.5 + np.interp(t, time, difference) / lsb for t in samples]
-    for number, (code, value) in enumerate(zip(codes[:CONVERSIONS], expected), start=1):
-        print(f"conversion {number:2d}: code {code:4d}, ramp {value:8.2f}")
+    vin = np.array([np.interp(t, time, difference) for t in samples[:CONVERSIONS]])
+    expected = UNITS / 2 - 0.5 + vin / lsb
+    codes = codes[:CONVERSIONS]
+
+    # model from the reset state, and from the integrators at each sampling edge
+    first = np.interp(samples[:CONVERSIONS] - 0.5 * PERIOD, time, waves["iap"] - waves["ian"])
+    second = np.interp(samples[:CONVERSIONS] - 2.5 * PERIOD, time,
+                       (waves["cmpp"] - waves["topp"]) - (waves["cmpn"] - waves["topn"]))
+    free, _ = loop.convert(vin, params)
+    one_step = [loop.step(value, params, state)[0] for value, state in zip(vin, zip(first, second))]
+    for number in range(CONVERSIONS):
+        print(f"conversion {number + 1:2d}: code {codes[number]:4d}, model {free[number]:4d}, "
+              f"model one step {one_step[number]:4d}, ramp {expected[number]:8.2f}")
 
     error = measure.ramp_error(codes, expected, FIRST_JUDGED, CONVERSIONS)
     offset = measure.mean_error(codes, expected, FIRST_JUDGED, CONVERSIONS)
@@ -258,16 +223,19 @@ def report(env, time, waves, cpu_seconds, a1, a2):
     cres = at("rap", 26.5) - at("ran", 26.5)
     x1 = at("iap", 28.5) - at("ian", 28.5)
     shaping, gain = measure.filter_error(residue[FIRST_JUDGED - 2:], cres[FIRST_JUDGED - 2:],
-                                         x1[FIRST_JUDGED - 2:], x2[FIRST_JUDGED - 2:], a1, a2)
+                                         x1[FIRST_JUDGED - 2:], x2[FIRST_JUDGED - 2:], params.a1, params.a2)
 
     print(f"ramp_error = {error:.3f}")
     print(f"mean_error = {offset:.3f}")
     print(f"analog_power = {analog * 1e6:.3f}")
     print(f"logic_power = {logic * 1e6:.3f}")
     print(f"filter_error = {shaping:.2f}")
-    print(f"a1 = {a1:.4f}")
-    print(f"a2 = {a2:.4f}")
+    print(f"a1 = {params.a1:.4f}")
+    print(f"a2 = {params.a2:.4f}")
     print(f"loop_gain = {gain:.3f}")
+    print(f"model_gain = {params.gain:.3f}")
+    print(f"model_rms_error = {measure.rms_difference(free, codes):.3f}")
+    print(f"model_one_step_error = {measure.rms_difference(one_step, codes):.3f}")
     print(f"cpu_seconds = {cpu_seconds:.1f}")
 
 

@@ -94,6 +94,17 @@ def mean_error(codes, expected, first, last):
     return float(np.mean([codes[n] - expected[n] for n in range(first - 1, last)]))
 
 
+def rms_difference(codes, reference):
+    """RMS of codes - reference over two sequences of equal length (model against transistors)."""
+    codes = np.asarray(codes, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if codes.ndim != 1 or codes.shape != reference.shape or len(codes) == 0:
+        raise MeasureError(f"{codes.size} codes against {reference.size} reference codes")
+    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(reference)):
+        raise MeasureError("a code is not a finite number")
+    return float(np.sqrt(np.mean((codes - reference) ** 2)))
+
+
 def average_power(time, voltage, current, start, stop):
     """Mean of voltage times current delivered from start to stop (trapezoidal rule)."""
     if not time[0] <= start < stop <= time[-1]:

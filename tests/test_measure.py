@@ -116,6 +116,30 @@ class MeanError(unittest.TestCase):
             measure.mean_error([527] * 19, self.expected, 5, 20)
 
 
+class RmsDifference(unittest.TestCase):
+    def test_known_answer(self):
+        # differences 0, 2, -2, 0: rms sqrt(2)
+        self.assertAlmostEqual(measure.rms_difference([10, 12, 8, 5], [10, 10, 10, 5]), 2 ** 0.5)
+
+    def test_order_and_sign_do_not_matter(self):
+        self.assertAlmostEqual(measure.rms_difference([1, 2, 3], [3, 2, 1]),
+                               measure.rms_difference([3, 2, 1], [1, 2, 3]))
+        self.assertAlmostEqual(measure.rms_difference([0, 0], [-3, 3]), 3.0)
+
+    def test_equal_codes_agree(self):
+        self.assertEqual(measure.rms_difference([527, 528], [527, 528]), 0.0)
+
+    def test_unequal_lengths_or_empty_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.rms_difference([1, 2, 3], [1, 2])
+        with self.assertRaises(measure.MeasureError):
+            measure.rms_difference([], [])
+
+    def test_garbled_code_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.rms_difference([1, float("nan")], [1, 2])
+
+
 class Power(unittest.TestCase):
     def test_constant(self):
         time = np.linspace(0, 1e-6, 1001)

@@ -1,0 +1,1 @@
+"""Behavioural model of nilshape: SAR search, loop filter, errors and noise."""

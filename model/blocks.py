@@ -1,0 +1,575 @@
+"""Block runs that give the model its parameters at one corner."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+from benches import measure
+from model import loop, noise, static
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PERIOD = 31.25e-9
+NAMES = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD",
+         "SIGNOFF_VREF", "SIGNOFF_VCM", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BlockError(Exception):
+    pass
+
+
+def environment():
+    missing = [name for name in NAMES if not os.environ.get(name)]
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not set")
+    env = {name: os.environ[name] for name in NAMES}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_VREF", "SIGNOFF_VCM", "SIGNOFF_TEMP"):
+        try:
+            float(env[name])
+        except ValueError as error:
+            raise BlockError(f"{name} is not a number: {env[name]!r}") from error
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    return env
+
+
+def stdcells():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def spiceinit(folder):
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, deck):
+    """Writes NAME.sp, runs ngspice on it and keeps NAME.log; returns the printed text."""
+    folder = pathlib.Path(folder)
+    if not (folder / ".spiceinit").exists():
+        spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error|simulation\(s\) aborted|timestep too small",
+                                           result.stdout + result.stderr, re.I | re.M):
+        raise BlockError(f"the {name} run failed, see {name}.log")
+    return result.stdout
+
+
+def printed(text, names):
+    """Values printed as 'name = number' for each of names, every one exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I)
+        if len(found) != 1:
+            raise BlockError(f"{name} was printed {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError as error:
+            raise BlockError(f"{name} is not a number: {found[0]!r}") from error
+        if not math.isfinite(value):
+            raise BlockError(f"{name} is not finite: {found[0]!r}")
+        values[name] = value
+    return values
+
+
+def header(env, netlist=True, cells=False):
+    lines = [f".include {env['SIGNOFF_HEADER']}"]
+    if netlist:
+        lines.append(f".include {env['SIGNOFF_NETLIST']}")
+    if cells:
+        lines.append(f".include {stdcells()}")
+    return "\n".join(lines)
+
+
+# netlist capacitors
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(token):
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpfa])?[a-z]*", token.strip().lower())
+    if not match:
+        raise BlockError(f"not a number: {token!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def subcircuit(text, name):
+    """Instances of subcircuit name as (instance, nodes, cell, parameters)."""
+    statements = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise BlockError("continuation line before any statement")
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line.strip())
+    body, inside = [], False
+    for statement in statements:
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif keyword == ".ends" and inside:
+            break
+        elif inside and keyword.startswith("x"):
+            plain = [word for word in words if "=" not in word]
+            options = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            body.append((words[0].upper(), [node.upper() for node in plain[1:-1]], plain[-1].lower(), options))
+    if not inside:
+        raise BlockError(f"the netlist has no subcircuit {name}")
+    return body
+
+
+def capacitors(instances, node):
+    """cap_cmim (w, l, m) and cparasitic values (F) of instances that touch node."""
+    cmim, other = {}, 0.0
+    for name, nodes, cell, options in instances:
+        if node not in nodes:
+            continue
+        if cell == "cap_cmim":
+            cmim[name] = (spice_number(options["w"]), spice_number(options["l"]), int(options.get("m", "1")))
+        elif cell == "cparasitic":
+            other += spice_number(options["c"])
+    return cmim, other
+
+
+def dac_units(instances):
+    """Unit counts of the halves, the dummy and the unit shape of one cdac."""
+    cmim, wire = capacitors(instances, "TOP")
+    shapes = {(w, l) for w, l, _ in cmim.values()}
+    if len(shapes) != 1:
+        raise BlockError(f"the DAC capacitors have {len(shapes)} shapes, where one unit shape is expected")
+    fall, rise = [], []
+    try:
+        for index in range(10, 0, -1):
+            fall.append(cmim.pop(f"XC{index}A")[2])
+            rise.append(cmim.pop(f"XC{index}B")[2])
+        fall.append(0)
+        rise.append(cmim.pop("XC0")[2])
+        dummy = cmim.pop("XCDUMMY")[2]
+    except KeyError as error:
+        raise BlockError(f"the DAC lacks capacitor {error}") from error
+    if cmim:
+        raise BlockError(f"the DAC holds capacitors the model does not know: {sorted(cmim)}")
+    return tuple(fall), tuple(rise), dummy, shapes.pop(), wire
+
+
+def capacitance_deck(env, shapes):
+    lines = ["cap_cmim capacitance of each shape at the corner", header(env, netlist=False)]
+    for index, (width, length) in enumerate(shapes):
+        lines += [f"VQ{index} Q{index} 0 PWL(0 0 10n 1)",
+                  f"XC{index} Q{index} 0 cap_cmim w={width * 1e6:.4f}u l={length * 1e6:.4f}u"]
+    lines += [".tran 0.1n 10n", ".control", "run"]
+    for index, _ in enumerate(shapes):
+        lines += [f"meas tran charge{index} integ i(vq{index}) from=0 to=10n",
+                  f"let capacitance{index} = -charge{index}",
+                  f"echo \"capacitance{index} = $&capacitance{index}\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def netlist_capacitors(env, folder):
+    """DAC halves, top-plate wiring and loop filter capacitors from the netlist, with
+    each cap_cmim shape measured at the corner."""
+    try:
+        text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+        top_text = (ROOT / "cells" / "nilshape.spice").read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read a netlist: {error}") from error
+    fall, rise, dummy, unit_shape, wire = dac_units(subcircuit(text, "cdac"))
+    _, top_wire = capacitors(subcircuit(top_text, "nilshape"), "TOPP")
+    filter_caps = {}
+    for name, nodes, cell, options in subcircuit(text, "loopfilter"):
+        if cell == "cap_cmim":
+            filter_caps[name] = (spice_number(options["w"]), spice_number(options["l"]), int(options.get("m", "1")))
+    try:
+        cres, cint1, cint2 = (filter_caps[name] for name in ("XCRA", "XCIA", "XC2P"))
+    except KeyError as error:
+        raise BlockError(f"the loop filter lacks capacitor {error}") from error
+
+    shapes = sorted({unit_shape} | {(w, l) for w, l, _ in (cres, cint1, cint2)})
+    output = simulate(folder, "capacitance", capacitance_deck(env, shapes))
+    values = printed(output, [f"capacitance{index}" for index in range(len(shapes))])
+    per_shape = {shape: values[f"capacitance{index}"] for index, shape in enumerate(shapes)}
+    if any(value <= 0 for value in per_shape.values()):
+        raise BlockError("a cap_cmim shape measured no capacitance, see capacitance.log")
+    return {
+        "fall_units": fall, "rise_units": rise, "dummy_units": dummy,
+        "unit_capacitance": per_shape[unit_shape],
+        "unit_area": unit_shape[0] * unit_shape[1] * 1e12,
+        "top_wire": wire + top_wire,
+        "cres": per_shape[cres[:2]] * cres[2],
+        "cint1": per_shape[cint1[:2]] * cint1[2],
+        "cint2": per_shape[cint2[:2]] * cint2[2],
+    }
+
+
+# loop filter
+
+def coefficient_deck(env):
+    """Loop filter with its real neighbours, stepped through two frames of opposite sign."""
+    vdd, vcm = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VCM"])
+    swing = 0.05
+
+    def phases(*windows):
+        points = []
+        for start, stop in windows:
+            if start > 0:
+                points += [f"{start * PERIOD:.4e} 0", f"{start * PERIOD + 1e-10:.4e} {vdd}"]
+            else:
+                points += [f"0 {vdd}"]
+            points += [f"{stop * PERIOD:.4e} {vdd}", f"{stop * PERIOD + 1e-10:.4e} 0"]
+        return "PWL(" + ("0 0 " if windows[0][0] > 0 else "") + " ".join(points) + ")"
+
+    flip, flipped = f"{13 * PERIOD:.4e}", f"{13 * PERIOD + 1e-10:.4e}"
+    return f"""nilshape loop filter coefficients
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+VSUPA VDDA 0 {vdd}
+VSUPCM VCM 0 {vcm}
+VHOLD TOPRST 0 {vdd}
+VLOW CLKLOW 0 0
+.option rshunt=1e12
+VAMPP AMPP 0 PWL(0 {vcm + swing} {flip} {vcm + swing} {flipped} {vcm - swing})
+VAMPN AMPN 0 PWL(0 {vcm - swing} {flip} {vcm - swing} {flipped} {vcm + swing})
+VLFRST LFRST 0 {phases((0, 1), (13, 14))}
+VRESRST RESRST 0 {phases((1, 2), (14, 15))}
+VAMPEN AMPEN 0 {phases((3, 5), (16, 18))}
+VINT1 INT1 0 {phases((6, 7), (19, 20))}
+VINT2 INT2 0 {phases((9, 12), (22, 25))}
+XTOP TOPP TOPN VCM TOPRST VDDA 0 topsw
+XLF TOPP TOPN CMPP CMPN AMPP AMPN AMPEN RESRST INT1 INT2 LFRST VDDA 0 loopfilter
+XCMP CMPN CMPP CLKLOW DECA VDDA 0 comparator
+.tran 0.1n {26 * PERIOD:.4e} 0 0.5n
+.control
+run
+let cres = v(xlf.rap) - v(xlf.ran)
+let x1 = v(xlf.iap) - v(xlf.ian)
+let x2 = (v(cmpp) - v(topp)) - (v(cmpn) - v(topn))
+meas tran cres_plus find cres at={5.9 * PERIOD:.4e}
+meas tran x1_plus find x1 at={7.5 * PERIOD:.4e}
+meas tran x2_plus find x2 at={12.5 * PERIOD:.4e}
+meas tran cres_minus find cres at={18.9 * PERIOD:.4e}
+meas tran x1_minus find x1 at={20.5 * PERIOD:.4e}
+meas tran x2_minus find x2 at={25.5 * PERIOD:.4e}
+echo "coefficients $&cres_plus $&x1_plus $&x2_plus $&cres_minus $&x1_minus $&x2_minus"
+.endc
+.end
+"""
+
+
+def coefficients(env, folder):
+    """a1 and a2 of the loop filter at this corner, parasitics included."""
+    folder = pathlib.Path(folder)
+    output = simulate(folder, "coefficients", coefficient_deck(env))
+    lines = [line for line in output.splitlines() if line.startswith("coefficients ")]
+    if len(lines) != 1:
+        raise BlockError("the loop filter coefficient run printed no coefficients, see coefficients.log")
+    try:
+        cres_plus, x1_plus, x2_plus, cres_minus, x1_minus, x2_minus = map(float, lines[0].split()[1:])
+    except ValueError as error:
+        raise BlockError(f"unreadable coefficients: {lines[0]}") from error
+    a1 = (x1_plus - x1_minus) / (cres_plus - cres_minus)
+    a2 = (x2_plus - x2_minus) / (2 * (x1_plus - x1_minus))
+    if not (0 < a1 < 1 and 0 < a2 < 1):
+        raise BlockError(f"coefficients out of range: a1 = {a1}, a2 = {a2}")
+    return a1, a2
+
+
+def divider_deck(env, step=0.02):
+    vdd, vcm = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VCM"])
+    return f"""nilshape comparator-side divider of CINT2
+{header(env)}
+VSUPA VDDA 0 {vdd}
+VSUPCM VCM 0 {vcm}
+VLOW LOW 0 0
+* LFRST puts the comparator side at the top plates, then the top plates step apart
+VLFRST LFRST 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
+VTOPP TOPP 0 PWL(0 {vcm} 10n {vcm} 10.1n {vcm + step / 2})
+VTOPN TOPN 0 PWL(0 {vcm} 10n {vcm} 10.1n {vcm - step / 2})
+XTOP TOPP TOPN VCM LOW VDDA 0 topsw
+XLF TOPP TOPN CMPP CMPN VCM VCM LOW LOW LOW LOW LFRST VDDA 0 loopfilter
+XCMP CMPN CMPP LOW DECA VDDA 0 comparator
+.option rshunt=1e12
+.tran 0.1n 20n 0 0.2n
+.control
+run
+let top = v(topp) - v(topn)
+let side = v(cmpp) - v(cmpn)
+meas tran top_before find top at=9n
+meas tran top_after find top at=19n
+meas tran side_before find side at=9n
+meas tran side_after find side at=19n
+let divider = (side_after - side_before)/(top_after - top_before)
+echo "divider = $&divider"
+.endc
+.end
+"""
+
+
+def divider(env, folder):
+    """k, the share of a top-plate move that reaches the comparator inputs."""
+    k = printed(simulate(folder, "divider", divider_deck(env)), ["divider"])["divider"]
+    if not 0.5 < k <= 1:
+        raise BlockError(f"the divider run gave k = {k}, see divider.log")
+    return k
+
+
+# amplifier
+
+def amp_cycles():
+    text = (ROOT / "rtl" / "nilshape_ctrl.sv").read_text()
+    match = re.search(r"parameter\s+int\s+AMP_CYCLES\s*=\s*(\d+)", text)
+    if not match:
+        raise BlockError("rtl/nilshape_ctrl.sv gives no AMP_CYCLES")
+    return int(match.group(1))
+
+
+def amp_gain_deck(env):
+    """benches/amp_gain.sp as it stands, behind the corner's header and cells."""
+    lines = (ROOT / "benches" / "amp_gain.sp").read_text().splitlines()
+    return "\n".join([lines[0], header(env, cells=True)] + lines[1:]) + "\n"
+
+
+def amp_gain(env, folder):
+    """Gain G and output offset c of CRES = G r + c from the three windows of amp_gain."""
+    names = ["res_zero", "res_pos", "res_neg", "cres_zero", "cres_pos", "cres_neg"]
+    values = printed(simulate(folder, "amp_gain", amp_gain_deck(env)), names)
+    residue = np.array([values["res_zero"], values["res_pos"], values["res_neg"]])
+    cres = np.array([values["cres_zero"], values["cres_pos"], values["cres_neg"]])
+    if np.ptp(residue) < 1e-3:
+        raise BlockError("the amp_gain windows saw no residue step, see amp_gain.log")
+    (gain, offset), *_ = np.linalg.lstsq(np.column_stack((residue, np.ones(3))), cres, rcond=None)
+    if not 1 < gain < 100:
+        raise BlockError(f"the amp_gain run gave a gain of {gain}, see amp_gain.log")
+    return float(gain), float(offset)
+
+
+def amp_noise_deck(env):
+    vdd, vcm = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VCM"])
+    return f"""nilshape residue amplifier noise, enabled and loaded by CRES
+{header(env)}
+VAMP VDDA 0 {vdd}
+VCMS VCMN 0 {vcm}
+VDIFF DIFF 0 DC 0 AC 1
+EINP TOPP VCMN DIFF 0 0.5
+EINN TOPN VCMN DIFF 0 -0.5
+VEN AMPEN 0 {vdd}
+VLOW LOW 0 0
+XDUT TOPP TOPN OUTP OUTN OUTP OUTN AMPEN LOW VDDA 0 amp_core
+XLF TOPP TOPN CMPP CMPN OUTP OUTN AMPEN LOW LOW LOW LOW VDDA 0 loopfilter
+.option rshunt=1e12
+.nodeset v(xdut.vbp)={vdd - 0.45} v(outp)={vcm} v(outn)={vcm}
+.control
+noise v(outp,outn) vdiff dec 10 10 10g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata amp_noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+def read_spectrum(folder, name):
+    try:
+        frequency, columns = measure.read_wrdata(pathlib.Path(folder) / f"{name}.txt",
+                                                 ["inoise_spectrum", "onoise_spectrum"])
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from error
+    density = columns["inoise_spectrum"]
+    if len(frequency) < 10 or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BlockError(f"{name}.txt holds no usable input-referred spectrum")
+    return frequency, density
+
+
+def amp_noise(env, folder):
+    simulate(folder, "amp_noise", amp_noise_deck(env))
+    return read_spectrum(folder, "amp_noise")
+
+
+# comparator
+
+OFFSET_SPAN = 6e-3
+OFFSET_CYCLES = 48
+
+
+def comparator_deck(env):
+    vdd, vddd, vcm = (float(env[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_VCM"))
+    turn = (OFFSET_CYCLES + 1) * PERIOD
+    stop = (2 * OFFSET_CYCLES + 2) * PERIOD
+    return f"""nilshape comparator decision point, slow ramp up and down
+{header(env, cells=True)}
+VSUPA SUPA 0 {vdd}
+RSUPA SUPA VDDA 1
+VSUPD VDDD 0 {vddd}
+
+* clocked as in the SAR, high in the first half of each cycle
+VCLK CLKIN 0 PULSE(0 {vddd} {PERIOD / 2} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
+XBCLK CLK CLKIN VDDD 0 sg13g2_buf_2
+
+* cmpp - cmpn, through the source that CINT2 and the top plates present
+VDIFF DIFF 0 PWL(0 {-OFFSET_SPAN} {PERIOD} {-OFFSET_SPAN} {turn} {OFFSET_SPAN} {stop} {-OFFSET_SPAN})
+ESRCP SRCP 0 VALUE={{{vcm} + 0.5*v(diff)}}
+ESRCN SRCN 0 VALUE={{{vcm} - 0.5*v(diff)}}
+RSRCP SRCP CMPP 10k
+RSRCN SRCN CMPN 10k
+CSRCP CMPP 0 150f
+CSRCN CMPN 0 150f
+
+XCMP CMPN CMPP CLK DECA VDDA 0 comparator
+XDEC DEC DECA VDDD 0 sg13g2_buf_2
+
+.save v(clk) v(deca) v(cmpp) v(cmpn) v(xcmp.outp) v(xcmp.outn) v(vdda)
+.tran 50p {stop:.6e} 0 200p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata comparator.txt v(clk) v(deca) v(cmpp) v(cmpn) v(xcmp.outp) v(xcmp.outn) v(vdda)
+.endc
+.end
+"""
+
+
+def decision_point(time, waves, high):
+    """Offset, hysteresis and integration time of the comparator from its ramp run.
+
+    Each decision is read at the falling clock edge with the input at the rising edge
+    before it. The model decides 1 when cmpp - cmpn + offset < 0, so the offset is minus
+    the mean input at which the decisions change on the two ramps.
+    """
+    rising = measure.crossings(time, waves["v(clk)"], high / 2, rising=True)
+    falling = measure.crossings(time, waves["v(clk)"], high / 2, rising=False)
+    falling = falling[falling > rising[0]] if len(rising) else falling
+    count = min(len(rising), len(falling))
+    if count < 2 * OFFSET_CYCLES:
+        raise BlockError(f"the comparator run has {count} clock cycles, not {2 * OFFSET_CYCLES}")
+    rising, falling = rising[:count], falling[:count]
+    difference = waves["v(cmpp)"] - waves["v(cmpn)"]
+    inputs = np.interp(rising, time, difference)
+    decisions = np.interp(falling, time, waves["v(deca)"]) > high / 2
+    turn = int(np.argmax(inputs))
+    thresholds = []
+    for part, leaving in ((slice(0, turn + 1), True), (slice(turn, count), False)):
+        values, bits = inputs[part], decisions[part]
+        changes = np.nonzero(bits[:-1] != bits[1:])[0]
+        if len(changes) == 0 or bits[0] != leaving:
+            raise BlockError("the comparator never changed its decision on a ramp, see comparator.log")
+        first = changes[0]
+        thresholds.append((values[first] + values[first + 1]) / 2)
+    # Integration ends where the latch takes over, when the output that wins turns back up.
+    upper = np.maximum(waves["v(xcmp.outp)"], waves["v(xcmp.outn)"])
+    spans = []
+    for edge, end in zip(rising, falling):
+        inside = (time > edge) & (time < end)
+        if np.count_nonzero(inside) < 3 or upper[inside].min() > 0.9 * high:
+            raise BlockError("the comparator outputs did not fall in a cycle, see comparator.log")
+        spans.append(time[inside][np.argmin(upper[inside])] - edge)
+    return -float(np.mean(thresholds)), float(thresholds[1] - thresholds[0]), float(np.median(spans))
+
+
+def comparator_offset(env, folder):
+    simulate(folder, "comparator", comparator_deck(env))
+    names = ["v(clk)", "v(deca)", "v(cmpp)", "v(cmpn)", "v(xcmp.outp)", "v(xcmp.outn)", "v(vdda)"]
+    try:
+        time, waves = measure.read_wrdata(pathlib.Path(folder) / "comparator.txt", names)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from error
+    return decision_point(time, waves, float(env["SIGNOFF_VDD"]))
+
+
+def comparator_noise_deck(env, offset):
+    vdd, vcm = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VCM"])
+    return f"""nilshape comparator noise at the decision point, clock high
+{header(env)}
+VSUPA VDDA 0 {vdd}
+VCLK CLK 0 {vdd}
+VCMS VCMN 0 {vcm}
+VDIFF DIFF 0 DC {-offset:.6e} AC 1
+ECMPP CMPP VCMN DIFF 0 0.5
+ECMPN CMPN VCMN DIFF 0 -0.5
+XCMP CMPN CMPP CLK DECA VDDA 0 comparator
+.control
+noise v(xcmp.outp,xcmp.outn) vdiff dec 10 1k 100g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+def comparator_noise(env, folder, offset, integration):
+    simulate(folder, "comparator_noise", comparator_noise_deck(env, offset))
+    frequency, density = read_spectrum(folder, "comparator_noise")
+    return math.sqrt(noise.window_variance(frequency, density, integration)), frequency, density
+
+
+# all of them
+
+def parameters(env, folder, static_table=None):
+    """Every block run at this corner, and the model's parameters from them."""
+    folder = pathlib.Path(folder)
+    corner = where = env["SIGNOFF_CORNER"]
+
+    table = pathlib.Path(static_table) if static_table else static.TABLE
+    try:
+        static_input, static_error = static.read(table, corner)
+    except static.StaticError as error:
+        raise BlockError(str(error)) from error
+
+    caps = netlist_capacitors(env, folder)
+    a1, a2 = coefficients(env, folder)
+    k = divider(env, folder)
+    gain, amp_offset = amp_gain(env, folder)
+    frequency, density = amp_noise(env, folder)
+    offset, hysteresis, integration = comparator_offset(env, folder)
+    sigma, _, _ = comparator_noise(env, folder, offset, integration)
+
+    # CINT2 in series with the comparator-side parasitic, CINT2 (1 - k), also loads the top plate
+    top_parasitic = caps["top_wire"] + caps["cint2"] * (1 - k)
+    netlist = f"netlist capacitors, capacitance.log, {where}"
+    values = dict(
+        corner=corner, temperature=float(env["SIGNOFF_TEMP"]), vref=float(env["SIGNOFF_VREF"]),
+        vcm=float(env["SIGNOFF_VCM"]),
+        unit_capacitance=caps["unit_capacitance"], unit_area=caps["unit_area"],
+        fall_units=caps["fall_units"], rise_units=caps["rise_units"], dummy_units=caps["dummy_units"],
+        top_parasitic=top_parasitic, gain=gain, amp_offset=amp_offset,
+        amp_window=amp_cycles() * PERIOD,
+        amp_noise_frequency=tuple(frequency.tolist()), amp_noise_density=tuple(density.tolist()),
+        a1=a1, a2=a2, k=k, cres=caps["cres"], cint1=caps["cint1"], cint2=caps["cint2"],
+        comparator_offset=offset, comparator_noise=sigma,
+        static_input=static_input, static_error=static_error)
+    sources = {
+        "temperature": f"corner {where}", "vref": f"corner {where}", "vcm": f"corner {where}",
+        "unit_capacitance": netlist, "unit_area": "netlist capacitors (cdac unit shape)",
+        "fall_units": "netlist capacitors (cdac)", "rise_units": "netlist capacitors (cdac)",
+        "dummy_units": "netlist capacitors (cdac)",
+        "top_parasitic": f"netlist capacitors (cdac, nilshape) and divider.log, {where}",
+        "gain": f"amp_gain.log, {where}", "amp_offset": f"amp_gain.log, {where}",
+        "amp_window": "rtl/nilshape_ctrl.sv AMP_CYCLES",
+        "amp_noise_frequency": f"amp_noise.log, {where}",
+        "amp_noise_density": f"amp_noise.log, {where} (estimate from .noise)",
+        "a1": f"coefficients.log, {where}", "a2": f"coefficients.log, {where}",
+        "k": f"divider.log, {where}",
+        "cres": netlist, "cint1": netlist, "cint2": netlist,
+        "comparator_offset": f"comparator.log, {where}",
+        "comparator_noise": f"comparator_noise.log and comparator.log, {where} (estimate from .noise)",
+        "static_input": f"{table.name}, {corner}", "static_error": f"{table.name}, {corner}",
+    }
+    params = loop.Parameters(**values, sources=sources)
+    extras = {"comparator_hysteresis": hysteresis, "comparator_integration": integration}
+    return params, extras

@@ -1,0 +1,265 @@
+"""The noise-shaping SAR loop: parameters, one conversion, a free-running record."""
+
+import dataclasses
+import json
+import math
+
+import numpy as np
+
+from model import dac, noise, spectrum, static
+
+STEPS = len(dac.WEIGHTS)
+
+
+class ParameterError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    corner: str
+    temperature: float              # C
+    vref: float                     # V
+    vcm: float                      # V
+    unit_capacitance: float         # F, one DAC unit
+    unit_area: float                # um2, one DAC unit
+    fall_units: tuple               # units of half A of each step, MSB first
+    rise_units: tuple               # units of half B of each step, MSB first
+    dummy_units: int
+    top_parasitic: float            # F, other capacitors on each top plate
+    gain: float                     # CRES difference against top-plate residue
+    amp_offset: float               # V, CRES difference at zero residue
+    amp_window: float               # s, amplifier enable window
+    amp_noise_frequency: tuple      # Hz, .noise sweep
+    amp_noise_density: tuple        # V/sqrt(Hz), input-referred
+    a1: float
+    a2: float
+    k: float
+    cres: float                     # F
+    cint1: float                    # F
+    cint2: float                    # F
+    comparator_offset: float        # V, of cmpp - cmpn at the decision point
+    comparator_noise: float         # V rms, one decision
+    static_input: tuple             # V
+    static_error: tuple             # LSB
+    sources: dict
+
+    def __post_init__(self):
+        check(self)
+
+    @property
+    def lsb(self):
+        return dac.lsb(self.vref)
+
+    @property
+    def cp(self):
+        """Comparator-side parasitic of each CINT2, implied by k."""
+        return self.cint2 * (1 / self.k - 1)
+
+    def array(self):
+        return dac.nominal(self.unit_capacitance, self.top_parasitic, self.fall_units,
+                           self.rise_units, self.dummy_units)
+
+    def to_json(self):
+        return json.dumps(dataclasses.asdict(self), indent=1)
+
+
+SCALARS = ["temperature", "vref", "vcm", "unit_capacitance", "unit_area", "top_parasitic", "gain",
+           "amp_offset", "amp_window", "a1", "a2", "k", "cres", "cint1", "cint2",
+           "comparator_offset", "comparator_noise"]
+POSITIVE = ["vref", "vcm", "unit_capacitance", "unit_area", "gain", "amp_window", "cres", "cint1",
+            "cint2"]
+FRACTIONS = ["a1", "a2"]
+
+
+def check(parameters):
+    """Fails on a parameter that is missing, not a finite number or out of its range."""
+    fields = [field.name for field in dataclasses.fields(Parameters)]
+    sources = parameters.sources
+    if not isinstance(sources, dict):
+        raise ParameterError("sources is not a mapping")
+    unsourced = [name for name in fields if name not in ("sources", "corner") and not sources.get(name)]
+    if unsourced:
+        raise ParameterError(f"no run is named for {', '.join(unsourced)}")
+    for name in SCALARS:
+        value = getattr(parameters, name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"{name} is not a finite number: {value!r}")
+    for name in POSITIVE:
+        if getattr(parameters, name) <= 0:
+            raise ParameterError(f"{name} must be positive, not {getattr(parameters, name)!r}")
+    for name in FRACTIONS:
+        if not 0 < getattr(parameters, name) < 1:
+            raise ParameterError(f"{name} must lie between 0 and 1, not {getattr(parameters, name)!r}")
+    if not 0 < parameters.k <= 1:
+        raise ParameterError(f"k must lie in (0, 1], not {parameters.k!r}")
+    if parameters.top_parasitic < 0 or parameters.comparator_noise < 0:
+        raise ParameterError("top_parasitic and comparator_noise cannot be negative")
+    units = (parameters.fall_units, parameters.rise_units)
+    if any(len(column) != STEPS for column in units) or \
+            any(not isinstance(count, int) or count < 0 for column in units for count in column):
+        raise ParameterError(f"fall_units and rise_units need {STEPS} unit counts each")
+    weights = tuple(fall + rise for fall, rise in zip(*units))
+    if weights != dac.WEIGHTS:
+        raise ParameterError(f"the DAC halves add up to {weights}, not the weights {dac.WEIGHTS}")
+    if not isinstance(parameters.dummy_units, int) or parameters.dummy_units < 0:
+        raise ParameterError("dummy_units must be a unit count")
+    spectrum = (np.asarray(parameters.amp_noise_frequency, dtype=float),
+                np.asarray(parameters.amp_noise_density, dtype=float))
+    if spectrum[0].ndim != 1 or spectrum[0].shape != spectrum[1].shape or len(spectrum[0]) < 2 \
+            or not np.all(np.isfinite(spectrum)) or np.any(np.diff(spectrum[0]) <= 0) \
+            or spectrum[0][0] <= 0 or np.any(spectrum[1] <= 0):
+        raise ParameterError("the amplifier noise spectrum is not a rising frequency sweep of positive densities")
+    static.check_curve(parameters.static_input, parameters.static_error)
+
+
+def from_mapping(values):
+    """Parameters from a mapping such as a parsed parameters.json."""
+    names = [field.name for field in dataclasses.fields(Parameters)]
+    missing = [name for name in names if name not in values]
+    unknown = [name for name in values if name not in names]
+    if missing or unknown:
+        raise ParameterError(f"missing {missing}, unknown {unknown}")
+    converted = dict(values)
+    try:
+        for name in ("fall_units", "rise_units", "amp_noise_frequency", "amp_noise_density",
+                     "static_input", "static_error"):
+            converted[name] = tuple(values[name])
+    except TypeError as error:
+        raise ParameterError(f"{name} is not a list") from error
+    return Parameters(**converted)
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            values = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise ParameterError(f"cannot read parameters from {path}: {error}") from error
+    if not isinstance(values, dict):
+        raise ParameterError(f"{path} does not hold a mapping")
+    return from_mapping(values)
+
+
+# closed-form loop
+
+def loop_filter(z, gain, a1, a2, k):
+    """LF(z) of the cascaded integrators with the comparator-side attenuation k."""
+    inverse = 1 / z
+    return (2 * gain * a1 * a2 / k) * inverse / ((1 - (1 - a1) * inverse) * (1 - (1 - a2) * inverse))
+
+
+def ntf(z, gain, a1, a2, k):
+    return 1 / (1 + loop_filter(z, gain, a1, a2, k))
+
+
+def inband_attenuation(gain, a1, a2, k, osr=16, points=4096):
+    """In-band power of the NTF relative to an unshaped white error, in dB (negative)."""
+    frequency = (np.arange(points) + 0.5) / points * 0.5 / osr
+    response = ntf(np.exp(2j * np.pi * frequency), gain, a1, a2, k)
+    return 10 * math.log10(float(np.mean(np.abs(response) ** 2)))
+
+
+# time-domain loop
+
+@dataclasses.dataclass
+class Errors:
+    """Per-conversion error sequences, one row per draw. Zeros where a source is off."""
+    sampling: np.ndarray            # V, referred to the input
+    amplifier: np.ndarray           # V, input-referred
+    cres: np.ndarray                # V, CRES difference before the amplifier window
+    cint1: np.ndarray               # V, x1 after INT1
+    cint2: np.ndarray               # V, x2 after INT2
+    comparator: np.ndarray          # V, one per decision, shape (draws, conversions, steps)
+
+
+def quiet(draws, length):
+    zeros = np.zeros((draws, length))
+    return Errors(zeros, zeros, zeros, zeros, zeros, np.zeros((draws, length, STEPS)))
+
+
+def thermal(parameters, rng, draws, length):
+    """Every noise source of the model for draws records of length conversions."""
+    energy = noise.kt(parameters.temperature)
+    array = parameters.array()
+    attenuation = float(array.attenuation()[0])
+    top = float(array.top_p()[0])
+    rate = spectrum.RATE
+    psd = noise.sampled_psd(parameters.amp_noise_frequency, parameters.amp_noise_density,
+                            parameters.amp_window, rate, np.fft.rfftfreq(length, 1 / rate))
+    # kT/C of each charge sharing is drawn per slice. Both slices add in x2, while x1 and
+    # CRES stand for the mean of their two slices.
+    return Errors(
+        sampling=math.sqrt(2 * energy / top) / attenuation * rng.standard_normal((draws, length)),
+        amplifier=noise.coloured(psd, rate, rng, (draws, length)),
+        cres=math.sqrt(energy / parameters.cres / 2) * rng.standard_normal((draws, length)),
+        cint1=math.sqrt(energy / (parameters.cres + parameters.cint1) / 2) * rng.standard_normal((draws, length)),
+        cint2=math.sqrt(2 * energy / (parameters.cres + parameters.cint2 + parameters.cp))
+        * rng.standard_normal((draws, length)),
+        comparator=parameters.comparator_noise * rng.standard_normal((draws, length, STEPS)))
+
+
+def run(vin, parameters, array, errors, state=(0.0, 0.0), offsets=True, static_error=True):
+    """Converts vin (one row per draw, or one row for all) with each draw's DAC array.
+
+    Returns codes (draws, conversions) and the states (x1, x2) at each sampling edge,
+    shape (draws, conversions, 2).
+    """
+    draws = array.draws
+    vin = np.broadcast_to(np.atleast_2d(np.asarray(vin, dtype=float)), (draws, np.shape(vin)[-1]))
+    length = vin.shape[1]
+    if static_error:
+        vin = vin + parameters.lsb * static.error_at(parameters.static_input, parameters.static_error, vin)
+    vin = vin + errors.sampling
+    start = array.start(vin, parameters.vref, parameters.vcm)
+    up, down = array.moves(parameters.vref)
+    weights = np.asarray(dac.WEIGHTS)
+    gain, a1, a2, k = parameters.gain, parameters.a1, parameters.a2, parameters.k
+    amp_offset = parameters.amp_offset if offsets else 0.0
+    comparator_offset = parameters.comparator_offset if offsets else 0.0
+
+    x1 = np.full(draws, float(state[0]))
+    x2 = np.full(draws, float(state[1]))
+    codes = np.zeros((draws, length), dtype=int)
+    states = np.zeros((draws, length, 2))
+    for n in range(length):
+        states[:, n, 0], states[:, n, 1] = x1, x2
+
+        # SAR search: the comparator sees k t + x2 and decides 1 below zero
+        top = start[:, n].copy()
+        code = np.zeros(draws, dtype=int)
+        threshold = x2 + comparator_offset
+        for step in range(STEPS):
+            decision = k * top + threshold + errors.comparator[:, n, step] < 0
+            top += np.where(decision, up[:, step], -down[:, step])
+            code += decision * weights[step]
+        codes[:, n] = code
+
+        # amplifier window, INT1, then INT2 of the next frame
+        cres = gain * (top + errors.amplifier[:, n]) + amp_offset + errors.cres[:, n]
+        x1 = (1 - a1) * x1 + a1 * cres + errors.cint1[:, n]
+        x2 = x2 + a2 * (2 * x1 - x2) + errors.cint2[:, n]
+    return codes, states
+
+
+def convert(vin, params, state=(0.0, 0.0), rng=None, noise=False):
+    """Converts the differential inputs vin (V, one per sampling edge) from state (x1, x2).
+
+    Returns codes and states, where states[i] is (x1, x2) at the i-th sampling edge,
+    before that conversion. The DAC is the netlist's, without mismatch.
+    """
+    vin = np.atleast_1d(np.asarray(vin, dtype=float))
+    if vin.ndim != 1:
+        raise ValueError("vin must be one input a conversion")
+    if noise:
+        errors = thermal(params, rng if rng is not None else np.random.default_rng(1), 1, len(vin))
+    else:
+        errors = quiet(1, len(vin))
+    codes, states = run(vin[None, :], params, params.array(), errors, state)
+    return codes[0], states[0]
+
+
+def step(vin, params, state):
+    """One noiseless conversion from state (x1, x2); returns the code and the next state."""
+    codes, states = convert([vin, 0.0], params, state)
+    return int(codes[0]), (float(states[1, 0]), float(states[1, 1]))
