@@ -8,7 +8,8 @@ export TMPDIR ?= /tmp
 CONFIG := signoff/nilshape.toml
 RTL := rtl/nilshape_ctrl.sv rtl/nilshape_cosim.sv
 
-.PHONY: all setup rtl synth gds plots adc model logic flow check test pending clean crossed adc_offset
+.PHONY: all setup rtl synth gds plots adc model logic flow check test pending clean crossed adc_offset \
+  static_inputs power_up_order
 
 all: rtl synth gds
 
@@ -87,6 +88,29 @@ adc_offset: setup all
 	  -j $(ADC_OFFSET_JOBS) --out build/adc_offset/run > build/adc_offset/sim.log 2>&1 || status=1; \
 	cat build/adc_offset/sim.log; \
 	python3 tools/adc_offset.py build/adc_offset/run || status=1; exit $$status
+
+# static inputs on transistors at every corner, written to model/static_error.csv, outside CI
+STATIC_INPUTS_JOBS ?= 2
+
+static_inputs: setup all
+	python3 tools/static_inputs.py --record build/static/inputs
+	status=0; signoff sim tools/static_inputs.toml static_inputs --corner tt,ss_cold,ff_hot \
+	  -j $(STATIC_INPUTS_JOBS) --out build/static/inputs > build/static/sim.log 2>&1 || status=1; \
+	cat build/static/sim.log; \
+	if [ $$status -eq 0 ]; then python3 tools/static_inputs.py build/static/inputs || status=1; \
+	else echo "static_inputs: signoff sim failed, so no table was written"; fi; exit $$status
+
+# the whole converter from a cold start, written to doc/power_up_order.md, outside CI
+POWER_UP_JOBS ?= 2
+
+power_up_order: setup all
+	python3 tools/power_up.py --record build/static/power/ordered build/static/power/reference_first
+	status=0; signoff sim tools/power_up.toml power_up --corner tt,ss_cold,ff_hot -j $(POWER_UP_JOBS) \
+	  --out build/static/power/ordered > build/static/power/ordered.log 2>&1 || status=1; \
+	signoff sim tools/power_up.toml power_up_reference_first --corner tt \
+	  --out build/static/power/reference_first > build/static/power/reference_first.log 2>&1 || status=1; \
+	cat build/static/power/ordered.log build/static/power/reference_first.log; \
+	python3 tools/power_up.py build/static/power/ordered build/static/power/reference_first || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,141 @@
+"""Static error of the converter front end at each corner, written to model/static_error.csv."""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.static_inputs import INPUTS  # noqa: E402
+from tools import figures  # noqa: E402
+
+BENCH = "static_inputs"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+TABLE = ROOT / "model" / "static_error.csv"
+COMMAND = "make static_inputs"
+# The step reading checks the fraction's scale and sign, which a factor of 2 or a swapped sign
+# would move far outside this band.
+STEP_GAIN_BAND = 0.1
+NUMBER = r"[+-]?\d+(?:\.\d+)?(?:[eE][+-]?\d+)?"
+INPUT_LINE = re.compile(rf"^input\s+(\d+): vin ({NUMBER}) V, code\s+(\d+), residue ({NUMBER}) mV, "
+                        rf"fraction ({NUMBER}), error ({NUMBER}) LSB$")
+
+
+def read_run(path):
+    """[(input_v, error_lsb)] and the figures of one run's command.log.
+
+    Every input line must parse, and the inputs must be the bench's own, in its order.
+    """
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise figures.FigureError(f"cannot read {path}: {error.strerror}") from error
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("input "):
+            continue
+        match = INPUT_LINE.match(line.strip())
+        if not match:
+            raise figures.FigureError(f"unreadable line in {path}: {line.strip()}")
+        if int(match[1]) != len(rows) + 1:
+            raise figures.FigureError(f"input {match[1]} out of order in {path}")
+        vin, error = float(match[2]), float(match[6])
+        if not math.isfinite(error):
+            raise figures.FigureError(f"input {match[1]} has no finite error in {path}")
+        rows.append((vin, error))
+    printed = figures.read_log(path)
+    count = figures.values_of(printed, "inputs")
+    if len(rows) != len(INPUTS) or count != [len(INPUTS)]:
+        raise figures.FigureError(f"{path} holds {len(rows)} input lines and says {count}, "
+                                  f"where the bench converts {len(INPUTS)}")
+    if any(abs(vin - expected) > 1e-9 for (vin, _), expected in zip(rows, INPUTS)):
+        raise figures.FigureError(f"the inputs in {path} are not the bench's")
+    step = figures.values_of(printed, "step_gain")
+    if len(step) != 1 or abs(step[0] - 1) > STEP_GAIN_BAND:
+        raise figures.FigureError(f"the small step reads {step} of itself in {path}, so the fraction is wrong")
+    return rows, printed
+
+
+def largest_error(rows):
+    """(input_v, error_lsb) of the row with the largest error of either sign."""
+    if not rows:
+        raise figures.FigureError("no row to pick from")
+    return max(rows, key=lambda row: abs(row[1]))
+
+
+def netlist_note(statement):
+    if not statement:
+        return "not stated by signoff sim"
+    if "amp_core" in statement:
+        return statement
+    return f"{statement}, and amp_core from its extracted layout"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", help="the --out folder of the signoff sim call")
+    parser.add_argument("--summary", help="what signoff sim printed (default: sim.log beside the run folder)")
+    parser.add_argument("--record", action="store_true", help="note the state of the tree before the runs start")
+    args = parser.parse_args()
+    run = pathlib.Path(args.run)
+    summary = pathlib.Path(args.summary) if args.summary else run.parent / "sim.log"
+
+    # The circuits are read when the runs start, so their state is taken then.
+    source = run.parent / "source.txt"
+    if args.record:
+        source.parent.mkdir(parents=True, exist_ok=True)
+        source.write_text(figures.source_state(ROOT) + "\n")
+        return
+    try:
+        state = source.read_text().strip()
+    except OSError:
+        state = "an unrecorded state of the tree"
+
+    try:
+        text = summary.read_text()
+    except OSError as error:
+        sys.exit(f"static_inputs: cannot read {summary}: {error.strerror}, so no table was written")
+    groups, _ = figures.read_summary(text)
+    statements = [line.split(";")[0].removeprefix("Not a sign-off. ") for line in text.splitlines()
+                  if line.startswith("Not a sign-off.")]
+
+    failures, tables = [], {}
+    for corner in CORNERS:
+        fault = groups.get((BENCH, corner, False), f"signoff sim printed no result for {BENCH} at {corner}")
+        if fault:
+            failures.append(f"{corner}: {fault}")
+            continue
+        try:
+            tables[corner] = read_run(figures.run_folder(run, BENCH, corner) / "command.log")
+        except figures.FigureError as error:
+            failures.append(f"{corner}: {error}")
+    if failures:
+        sys.exit("static_inputs: no table was written, because\n  " + "\n  ".join(failures))
+
+    lines = [
+        f"# Generated by {COMMAND} (tools/static_inputs.py) from {state}. Do not edit by hand.",
+        f"# Runs: signoff sim tools/static_inputs.toml {BENCH} --corner {','.join(CORNERS)}, "
+        f"in {run}/spec/{BENCH}/CORNER.",
+        f"# Netlists: {netlist_note(statements[0] if statements else '')}.",
+        "# error_lsb is code plus the fraction read from the final top-plate residue, less 527.5 + input_v / LSB.",
+    ]
+    for corner, (_, printed) in tables.items():
+        attenuation = figures.values_of(printed, "attenuation")[0]
+        step = figures.values_of(printed, "step_gain")[0]
+        lines.append(f"# {corner}: top-plate attenuation {attenuation:.5f}, small-step gain {step:.4f}.")
+    lines.append("corner,input_v,error_lsb")
+    for corner, (rows, _) in tables.items():
+        lines += [f"{corner},{vin:.6f},{error:.4f}" for vin, error in rows]
+    TABLE.parent.mkdir(exist_ok=True)
+    TABLE.write_text("\n".join(lines) + "\n")
+    print(f"static_inputs: wrote {TABLE.relative_to(ROOT)}")
+    for corner, (rows, _) in tables.items():
+        vin, error = largest_error(rows)
+        print(f"static_inputs: {corner}: largest error {error:+.4f} LSB at {vin:+.6f} V")
+
+
+if __name__ == "__main__":
+    main()
