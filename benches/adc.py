@@ -185,7 +185,8 @@ def report(env, time, waves, cpu_seconds, params):
     vddd, vref = float(env["SIGNOFF_VDDD"]), float(env["SIGNOFF_VREF"])
     lsb = 2 * vref / UNITS
     codes = measure.read_codes(time, waves["valid"], [waves[name] for name in CODE_BITS], vddd)
-    # frames after reset release: TOPRST rises at cycle 0 and falls at the sampling edge
+    # TOPRST falls at each sampling edge, and rises at cycle 0 of every frame but the first
+    # after reset, which starts with it high
     starts = measure.crossings(time, waves["toprst"], vddd / 2, rising=True)
     starts = starts[starts > RESET_END]
     samples = measure.crossings(time, waves["toprst"], vddd / 2, rising=False)
@@ -210,7 +211,8 @@ def report(env, time, waves, cpu_seconds, params):
 
     error = measure.ramp_error(codes, expected, FIRST_JUDGED, CONVERSIONS)
     offset = measure.mean_error(codes, expected, FIRST_JUDGED, CONVERSIONS)
-    window = (starts[FIRST_JUDGED - 1], starts[CONVERSIONS])
+    # frames of conversions 5 to 20, each from 12 cycles before its sampling edge
+    window = (samples[FIRST_JUDGED - 1] - 12 * PERIOD, samples[CONVERSIONS - 1] + 20 * PERIOD)
     analog = sum(-measure.average_power(time, waves[volts], waves[amps], *window)
                  for volts, amps in (("vdda", "idda"), ("vref", "iref"), ("vcm", "icm")))
     logic = -measure.average_power(time, waves["vddd"], waves["iddd"], *window)
