@@ -62,11 +62,7 @@ def compile_logic(folder):
     return vvp
 
 
-def spiceinit(folder):
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+spiceinit = blocks.spiceinit
 
 
 def deck(env, vvp, stop):
@@ -78,8 +74,7 @@ def deck(env, vvp, stop):
     start = RESET_END + 15 * PERIOD
     low = -RAMP_LSB / 2 * lsb - slope * start
     high = low + slope * stop
-    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    stdcells = blocks.stdcells()
     logic = (ROOT / "benches" / "ctrl_io.inc").read_text().replace("@VVP@", str(vvp))
     ports = " ".join(["VINP VINN VREF VCM VDDA VDDD VSS TRACK TOPRST CMPCLK AMPEN RESRST INT1 INT2 LFRST"]
                      + [f"UP{bit}" for bit in range(10, -1, -1)]

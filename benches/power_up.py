@@ -1,7 +1,6 @@
 """Whole converter from a cold start: supplies, then references, then input, then reset release."""
 
 import argparse
-import os
 import pathlib
 import resource
 import subprocess
@@ -11,6 +10,7 @@ import numpy as np
 
 from benches import measure
 from benches.adc import CODE_BITS, CYCLES, PERIOD, ROOT, UNITS, compile_logic, environment, spiceinit
+from model import blocks
 
 # ramps as (start, end) in seconds, and the reset release
 ORDER = {
@@ -131,8 +131,7 @@ def deck(env, vvp, order, converting):
     vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
     lsb = 2 * vref / UNITS
     stop = stop_time(order, converting)
-    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    stdcells = blocks.stdcells()
     logic = (ROOT / "benches" / "ctrl_io.inc").read_text().replace("@VVP@", str(vvp))
     ports = " ".join(["VINP VINN VREF VCM VDDA VDDD VSS TRACK TOPRST CMPCLK AMPEN RESRST INT1 INT2 LFRST"]
                      + [f"UP{bit}" for bit in range(10, -1, -1)]

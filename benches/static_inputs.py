@@ -1,7 +1,6 @@
 """Static inputs converted as plain SAR conversions, read to a fraction of an LSB."""
 
 import argparse
-import os
 import pathlib
 import resource
 import subprocess
@@ -11,6 +10,7 @@ import numpy as np
 
 from benches import measure
 from benches.adc import CODE_BITS, CYCLES, PERIOD, RESET_END, ROOT, UNITS, compile_logic, environment, spiceinit
+from model import blocks
 
 # The zero input and the small step after it come first, so the step is read between
 # two neighbouring conversions.
@@ -116,8 +116,7 @@ def source(inputs, vcm, sign):
 def deck(env, vvp, inputs):
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
-    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    stdcells = blocks.stdcells()
     ports = " ".join(["VINP VINN VREF VCM VDDA VDDD VSS TRACK TOPRST CMPCLK AMPEN RESRST INT1 INT2 LFRST"]
                      + [f"UP{bit}" for bit in range(10, -1, -1)]
                      + [f"DN{bit}" for bit in range(10, -1, -1)] + ["DEC"])
