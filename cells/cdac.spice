@@ -39,12 +39,19 @@ XMSEQ3 TGP TRACK SEQ1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.
 XMSEQ4 SEQ1 DRIVEB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMSEQ5 TGN TGP VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMSEQ6 TGN TGP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSEQ7 DRIVE TRACK SEQ2 VDDA sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ series pair, drives the shared NMOS
+XMSEQ7 CLOSE TRACK SEQ2 VDDA sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ series pair, drives both rail switch paths
 XMSEQ8 SEQ2 TGN VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMSEQ9 DRIVE TRACK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSEQ10 DRIVE TGN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSEQ11 DRIVEB DRIVE VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives the shared PMOS
-XMSEQ12 DRIVEB DRIVE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSEQ9 CLOSE TRACK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSEQ10 CLOSE TGN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* matched drive of the rail switches
+* DRIVE and DRIVEB both come from CLOSE, one through the inverter and one through an
+* always-on pass gate of the same delay. The shared switches must close together, because
+* while only one of them is closed the A halves float and follow the top plate.
+XMSEQ11 DRIVEB CLOSE VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives the shared PMOS
+XMSEQ12 DRIVEB CLOSE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSEQ13 DRIVE VDDA CLOSE VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ sized to the delay of the inverter into XMREF
+XMSEQ14 DRIVE VSS CLOSE VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
 * shared rail switches
 * The rail switches of every half meet at REFSW and GNDSW behind these two, which are open
