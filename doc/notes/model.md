@@ -71,18 +71,28 @@ The bench draws the DAC of both sides unit by unit 50 times with fixed seeds (mo
 
 ## Results
 
-From `signoff sim` of the model bench with amp_core extracted and the other blocks on their schematics, with a static error table of zeros (the transistor table was not yet there).
+From `signoff sim signoff/nilshape.toml model --corner tt,ss_cold,ff_hot` with amp_core extracted,
+the other blocks on their schematics, and the static error table of `make static_inputs` after the
+DAC's rail switches were made to close together.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| sndr (dB) | 75.55 | 74.22 | 75.69 | at least 66 |
+| sndr (dB) | 75.70 | 74.22 | 75.77 | at least 66 |
 | mismatch_sndr (dB) | 75.85 | 75.84 | 75.84 | at least 72.9 |
-| sfdr (dB) | 79.19 | 79.35 | 79.25 | at least 75 (stretch) |
-| mismatch_cost (dB) | 10.63 | 4.17 | 10.34 | at most 1 (stretch) |
-| SNDR without mismatch, worst draw (dB) | 85.31 | 77.70 | 85.38 | |
+| sfdr (dB) | 79.24 | 79.23 | 78.09 | at least 75 (stretch) |
+| mismatch_cost (dB) | 10.06 | 4.03 | 6.94 | at most 1 (stretch) |
+| SNDR without mismatch, worst draw (dB) | 84.97 | 77.88 | 82.10 | |
 | G | 17.85 | 14.90 | 19.22 | |
 | a1, a2, k | 0.267, 0.152, 0.959 | 0.267, 0.151, 0.961 | 0.268, 0.152, 0.956 | |
 | Comparator noise, estimate (uV rms) | 2,420 | 9,023 | 1,774 | |
 | Amplifier noise over the window, estimate (uV rms) | 72 | 70 | 75 | |
 
-DAC mismatch sets the SNDR at tt and ff_hot. At ss_cold the comparator's noise estimate, shaped by the loop, costs as much as the mismatch. With the ss_cold parameters and that noise as the only error, 12 draws of the model read 79 dB. The bench took 42 to 43 CPU seconds a corner (the whole `signoff sim` call), of which the draws take about 6.
+DAC mismatch sets the SNDR at every corner. At ss_cold the comparator's noise estimate, shaped by
+the loop, costs about as much as the mismatch. With the ss_cold parameters and that noise as the
+only error, 12 draws of the model read 79 dB. The bench takes about 45 CPU seconds a corner (the
+whole `signoff sim` call), of which the draws take about 6.
+
+With CINT1 drawn at the size of CRES (`tests/faults/cint1_small.patch`) the coefficient run reads
+a1 = 0.51 to 0.52, and the model's sndr falls to 64.1 dB at tt and 45.4 dB at ff_hot, where the
+loop is no longer stable. The model has no swing limits, so its states then run far past the rails
+instead of clipping, but the row fails either way.

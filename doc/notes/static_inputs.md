@@ -52,13 +52,18 @@ writes no table when the step reads outside 0.9 to 1.1 times itself.
 ## Results
 
 Figures from `make static_inputs` (build/static/inputs/, amp_core extracted, the other blocks
-schematic). The error columns give the larger of the two signs at each magnitude.
+schematic), after the DAC's rail switches were made to close together
+(`doc/notes/cdac_rail_skew.md`). The error columns give the larger of the two signs at each
+magnitude.
 
 | Corner | α | Step read (of 0.317 LSB) | Error at ±0.223 V (LSB) | ±0.446 V | ±0.668 V | ±0.891 V | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9789 | 1.001 | 0.0009 | 0.0025 | 0.0052 | 0.0233 | 908 |
-| ss_cold | 0.9798 | 1.000 | 0.0010 | 0.0021 | 0.0016 | 0.0011 | 914 |
-| ff_hot | 0.9775 | 1.013 | 0.0021 | 0.0154 | 0.0696 | 0.2851 | 800 |
+| tt | 0.9789 | 1.001 | 0.0009 | 0.0021 | 0.0024 | 0.0034 | 679 |
+| ss_cold | 0.9798 | 1.000 | 0.0010 | 0.0020 | 0.0015 | 0.0009 | 705 |
+| ff_hot | 0.9775 | 1.013 | 0.0007 | 0.0042 | 0.0109 | 0.0751 | 709 |
+
+Before that change the same run read 0.0233, 0.0011 and 0.2851 LSB at ±0.891 V at tt, ss_cold and
+ff_hot.
 
 The curve is odd: a negative input reads high and a positive one low, so the front end compresses
 the largest inputs. The zero input reads within 0.002 LSB at every corner.
@@ -70,22 +75,20 @@ frozen when TOPRST falls with both top plates at VCM, so the top-plate switches 
 mode, and the final residue brings the plates back near VCM, where their nonlinear capacitance
 holds the charge it held at sampling.
 
-The compression at ff_hot starts at the first DAC state. When TRACK falls, the ground switch
-(XMGND, gate DRIVE) closes about 0.3 ns before the reference switch (XMREF, gate DRIVEB, one
-inverter later). For that time the A halves float and follow the top plate, so the plate headed
-for the low side swings with the whole of the B halves' fall. At -0.891 V, TOPN dips to -0.2 V
-(-0.14 V at ss_cold) for about half a nanosecond and then settles at 64 mV. The top-plate NMOS switch
-on that plate, whose gate is at ground, then has 0.2 V of gate drive against the plate and can
-pass charge from VCM, most of all at ff_hot where its threshold is lowest. We did not probe the
-switch current, but the error follows the depth of the dip and the corner. The dip grows steeply
-with the input, and the error with it. At tt the same dip costs 0.023 LSB at full scale,
-and at ss_cold nothing measurable. Closing XMREF and XMGND together should remove it, which was
-not tried.
+The compression at ff_hot came from the first DAC state. When TRACK fell, the ground switch
+(XMGND, gate DRIVE) closed about 0.3 ns before the reference switch (XMREF, gate DRIVEB, one
+inverter later). For that time the A halves floated and followed the top plate, so the plate
+headed for the low side swung with the whole of the B halves' fall. At -0.891 V, TOPN dipped to
+-0.2 V (-0.14 V at ss_cold) for about half a nanosecond and then settled at 64 mV. The top-plate
+NMOS switch on that plate, whose gate is at ground, then had 0.2 V of gate drive against the plate
+and passed charge from VCM, most of all at ff_hot where its threshold is lowest. A short copy of
+the ff_hot deck (build/static/diag/, one constant input of -0.891 V, VREF, REFSW, GNDSW, DRIVE and
+DRIVEB saved) showed the order of the switches. The diagnostic copy is not a product run.
 
-The evidence for this comes from two places. The transient of every static_inputs run holds the
-top plates, and a short copy of the ff_hot deck (build/static/diag/, one constant input of
--0.891 V, VREF, REFSW, GNDSW, DRIVE and DRIVEB saved) showed the order of the switches. VREF
-itself droops by only 50 mV. The diagnostic copy is not a product run.
+The two switches now close within 35 ps of each other (`doc/notes/cdac_rail_skew.md`), and the
+error at ff_hot fell from 0.285 to 0.075 LSB at full scale. What is left grows as steeply with the
+input, so it is most likely the rest of the dip (about 0.1 V at ff_hot), which remains at zero
+skew because the two switches do not turn on equally for equal gate swings.
 
 The curve leaves out DAC capacitor mismatch (copies made with m share one draw, so the model draws
 the DAC unit by unit), noise (the transient is noiseless) and the wiring of the DAC and top plates,
