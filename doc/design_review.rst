@@ -25,37 +25,42 @@ Findings on the plan
      - serious
      - CINT2 = 6 CRES (150 fF). The loop filter builds every capacitor from one 25 fF unit, so the
        ratio holds at every cap corner.
-     - ``adc`` bench, ramp_error at tt, ss_cold and ff_hot. The model at G = 12, 17 and 24: not yet.
+     - ``adc`` bench, ramp_error at tt, ss_cold and ff_hot. ``tests/test_model.py`` checks the
+       model's NTF against the closed form at G = 12, 17 and 24, and the ``model`` bench runs the
+       loop with each corner's measured gain.
    * - R2
      - Parasitic Cp at the comparator side of CINT2 joins the second charge sharing and attenuates
        the top-plate residue by k, which raises the effective loop gain.
      - serious
      - The loop is written with a2 = CRES/(CRES + CINT2 + Cp) and the weight 1/k. Cp is kept small
        (CINT2 top plate on the comparator side, small switches, estimated wire loads in the cells).
-     - ``adc`` bench, noise_shaping row (uses a2 with the estimated Cp). The model's block run that
-       prints a1, a2 and k: not yet.
+     - ``adc`` bench, noise_shaping row (uses a2 with the estimated Cp). The ``model`` bench prints
+       a1, a2, k and Cp from its coefficient and divider runs at every corner (Cp 6.3 to 6.7 fF).
    * - R3
      - A free-running comparison of model and transistor codes decorrelates after one flipped
        decision, so model agreement fails as often as not.
      - serious
      - Loop of R1, a noiseless agreement run from the reset state with parameters from block runs at
        the corner, DAC settled to 0.02 LSB before the amplifier window, and a one-step figure.
-     - model_agreement at every corner: not yet (the model is not built).
+     - model_agreement at every corner, with the one-step figure beside it. With amp_core extracted
+       (CI run) the free-running difference is 0.67 / 0.50 / 0.45 LSB rms and the one-step
+       difference 0.32 / 0.00 / 0.00 LSB rms at tt / ss_cold / ff_hot.
    * - R4
      - Reset asserted during the amplifier window leaves up to 77 mV on CRES, which the first INT2
        after release dumps into CINT2.
      - serious
      - Reset is asynchronous. It drops AMPEN, INT1 and INT2 at once and holds RESRST and LFRST high
        while it is low.
-     - Icarus test in ``tests/cases`` with reset asserted in the AMP window, run by
-       ``tests/test_rtl.py``. The logic bench's reset row: not yet.
+     - The ``logic`` bench's reset test (rows logic_reset and logic_failures), with reset asserted
+       at a random point of every half cycle of the frame.
    * - R5
      - A weight drawn as one capacitor of its whole area is not binary because of the cap_cmim
        perimeter term (about 1.3 LSB of INL).
      - serious
      - Every half, the LSB and the dummy are one unit shape with ``m`` set to the unit count.
-     - ``tests/test_cdac_units.py`` reads ``cells/cdac.spice``. The model's SNDR with the corner's
-       weights: not yet.
+     - ``tests/test_cdac_units.py`` reads ``cells/cdac.spice``. The ``model`` bench reads every
+       half's unit count and the unit's capacitance from the netlist at the corner, and draws
+       mismatch unit by unit (dac_mismatch_sndr and sndr rows).
    * - R6
      - The redundant 32 covers 16 LSB, not 32.
      - minor
@@ -77,7 +82,11 @@ Findings on the plan
      - minor
      - The datasheet states the power-up order. A make target runs the converter through a supply
        ramp with the references present.
-     - Not yet (datasheet and supply-ramp target are listed as pending).
+     - ``make power_up_order`` (``doc/power_up_order.md``): supplies, then references, then input,
+       then reset release, at every corner with amp_core extracted. The ramp after release stays
+       within 0.69 / 0.69 / 0.96 LSB at tt / ss_cold / ff_hot, and the references draw at most
+       13 uA. A run with VREF ahead of VDDA draws 13.5 mA from VREF. The datasheet states the
+       order.
    * - R10
      - Long-channel switches leak tens of nA at ff_hot when a terminal sits at a rail.
      - minor
@@ -121,12 +130,28 @@ Cases from the second review
      - serious
      - Static inputs up to plus and minus 0.891 V converted with the DAC, switches, loop filter and
        comparator on transistors at each corner, and the error curve handed to the model.
-     - Not yet (listed as pending with the model).
+     - ``make static_inputs`` (``model/static_error.csv``, ``doc/notes/static_inputs.md``): ten
+       static inputs with the loop filter held, read to 0.01 LSB from the final residue. Largest
+       error 0.003 / 0.002 / 0.075 LSB at tt / ss_cold / ff_hot, after the fix of S4 (0.023 /
+       0.001 / 0.285 before it). The model adds the curve of its corner (sndr and sfdr rows).
    * - S3
      - A start-up that works by supply coupling starts the bias on a 2 us ramp but not on a 10 ms one.
      - serious
      - ``bias_startup`` runs a 2 us and a 10 ms ramp and reports the worse start-up time.
      - bias_startup row at every corner.
+   * - S4
+     - When the DAC leaves track, the shared ground switch closes about 0.3 ns before the shared
+       reference switch, so the A halves float while the B halves fall. At a -0.891 V input the
+       low-side top plate dips to about -0.2 V, and at ff_hot the top-plate NMOS switch lets charge
+       in. The front end then compresses the largest inputs by 0.29 LSB, and the model's SFDR at
+       ff_hot falls to 71.9 dB, below the stretch row.
+     - minor
+     - DRIVE and DRIVEB come from one node, DRIVEB through an inverter and DRIVE through an
+       always-on pass gate of the same delay, so the two switches close within 35 ps at every
+       corner (``doc/notes/cdac_rail_skew.md``).
+     - ``make static_inputs``: largest error at ff_hot 0.075 LSB after the change, against 0.285
+       before. The model's SFDR at ff_hot rose from 71.8 to 78.1 dB (``model`` bench).
+       ``dac_settle`` at every corner, unchanged.
 
 Changes made during design
 --------------------------
@@ -145,7 +170,7 @@ Changes made during design
        meets CINT1, so for a moment CINT1 sees the amplifier output.
      - minor
      - INT1 moves one cycle later (cycle 25 + N, with N = 2 cycle 27), leaving an idle cycle.
-     - Icarus phase checks in ``tests/test_rtl.py``.
+     - The ``logic`` bench's frame monitor (logic_failures), which checks INT1 in cycle 25 + N.
    * - D2
      - The amplifier outputs start each window from whatever they held, which couples the previous
        residue into the next (a memory term).
@@ -229,3 +254,51 @@ covers it.
      - A row of the project's own, bias_startup_mismatch, holds 20 fixed-seed samples at tt to the
        10 us limit.
      - bias_startup_mismatch row in CI, and 20 samples at ss_cold in ``make crossed``.
+
+Review of the model, the static inputs and the logic
+----------------------------------------------------
+
+Cases found while building the model, its static-input runs, the logic bench and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The comparator's .noise, taken at the balanced point of its latch with the clock high, sees
+       the input pair in triode and a gain of 0.3 (tt) to 0.06 (ss_cold) to the outputs. The
+       input-referred estimate of 2.4 / 9.0 / 1.8 mV rms is far above what a StrongARM of this size
+       makes, and at ss_cold it costs the model about as much SNDR as DAC mismatch.
+     - minor
+     - None in the circuit. The model takes the estimate as an upper bound, and the datasheet says
+       that it is one.
+     - The ``model`` bench prints comparator_noise_uv. The sndr row still holds with it (74.2 dB at
+       ss_cold).
+   * - M2
+     - The adc bench took its power window from the rising edges of TOPRST, which skip the first
+       frame after reset, so analog_power averaged frames 6 to 21 instead of conversions 5 to 20.
+     - minor
+     - The window starts 12 cycles before the fifth sampling edge and ends 20 cycles after the
+       twentieth.
+     - analog_power row in CI.
+   * - M3
+     - The model has no swing limits. With CINT1 drawn at the size of CRES (a1 = 0.52) the loop
+       is marginal at tt and unstable at ff_hot, and the model's states run far past the rails
+       instead of clipping.
+     - minor
+     - None. The model is judged on loops that are stable, and such a slip fails the sndr row
+       either way.
+     - [[fault]] ``tests/faults/cint1_small.patch`` on the sndr row, caught in CI at 46.4 dB at
+       ff_hot (64.1 dB at tt in a ``signoff sim`` run with the patch).
+   * - M4
+     - The first conversion after reset reads its DAC steps 2% small at ff_hot (0.15% at tt, none
+       at ss_cold). The cause has not been traced.
+     - minor
+     - None yet. The static-input bench converts 0 V once before its table's inputs, and the ramp
+       rows do not judge the first four conversions.
+     - The warm-up line of ``benches/static_inputs.py``.

@@ -20,18 +20,21 @@ passive switched-capacitor integrators whose output is summed in front of the co
 ## Results
 
 amp_core is drawn, so every bench that holds it simulates its extraction, while the other blocks
-stay on their schematics with junction areas and estimated wire loads. The table gives each figure
-on the schematic (S) and with amp_core extracted (E). The extracted figures are those of the
-`signoff run` of `.ci/run` on a clean clone. The schematic figures come from `signoff sim ...
---schematic` runs of the same design. The model is not built yet.
+stay on their schematics with junction areas and estimated wire loads. The first table gives each
+transistor figure on the schematic (S) and with amp_core extracted (E). The extracted figures are those
+of the `signoff run` of `.ci/run` on a clean clone, and the schematic figures come from `signoff
+sim ... --schematic` runs made before the adc bench's integration settings were loosened (see
+below), so the adc rows of the two columns come from different time steps.
 
 | Figure | Bench | tt S | tt E | ss_cold S | ss_cold E | ff_hot S | ff_hot E | Limit or design target |
 |---|---|---|---|---|---|---|---|---|
-| Ramp error, conversions 5 to 20 (LSB) | adc | 1.43 | 1.43 | 1.15 | 0.96 | 1.78 | 1.27 | at most 4 |
-| Analog power, VDDA, VREF and VCM (uW) | adc | 17.1 | 17.1 | 17.4 | 17.4 | 17.7 | 17.7 | at most 30 at tt |
-| Logic power, VDDD and boundary buffers (uW), printed only | adc | 1.4 | 1.5 | 1.1 | 1.1 | 2.8 | 2.8 | |
-| Noise shaping, predicted against measured CINT2 steps (%) | adc | 1.8 | 1.8 | 1.7 | 1.6 | 2.6 | 2.6 | at most 20 |
-| In-circuit gain, CRES against the residue | adc | 18.5 | 17.7 | 15.4 | 14.6 | 20.2 | 19.3 | |
+| Ramp error, conversions 5 to 20 (LSB) | adc | 1.43 | 1.43 | 1.15 | 0.96 | 1.78 | 0.74 | at most 4 |
+| Model against transistor codes, free-running (LSB rms) | adc | | 0.67 | | 0.50 | | 0.45 | at most 1 |
+| Model against transistor codes, one step (LSB rms) | adc | | 0.32 | | 0.00 | | 0.00 | |
+| Analog power, VDDA, VREF and VCM (uW) | adc | 17.1 | 17.2 | 17.4 | 17.4 | 17.7 | 17.8 | at most 30 at tt |
+| Logic power, VDDD and boundary buffers (uW), printed only | adc | 1.4 | 1.5 | 1.1 | 1.1 | 2.8 | 2.9 | |
+| Noise shaping, predicted against measured CINT2 steps (%) | adc | 1.8 | 1.8 | 1.7 | 2.1 | 2.6 | 3.5 | at most 20 |
+| In-circuit gain, CRES against the residue | adc | 18.5 | 17.7 | 15.4 | 14.6 | 20.2 | 19.2 | |
 | Loop filter a1, a2 | adc | 0.267, 0.152 | 0.267, 0.152 | 0.267, 0.151 | 0.267, 0.151 | 0.268, 0.152 | 0.268, 0.152 | |
 | Amplifier gain, both signs | amp_gain | 18.6 | 17.8 | 15.7 | 14.9 | 20.2 | 19.2 | 12 to 24 |
 | Amplifier gain, 20 mismatch samples | amp_gain | 18.3 to 18.8 | 17.3 to 18.3 | 15.1 to 16.3 | 14.25 to 15.70 | 20.0 to 20.3 | 18.9 to 19.4 | 12 to 24 at tt |
@@ -39,7 +42,7 @@ on the schematic (S) and with amp_core extracted (E). The extracted figures are 
 | Bias start-up, worse of 2 us and 10 ms ramps (us) | bias_startup | 4.3 | 4.4 | 5.6 | 5.7 | 2.1 | 2.0 | at most 10 |
 | Bias start-up, 20 mismatch samples (us) | bias_startup | 4.25 to 4.40 | 4.32 to 4.45 | 5.50 to 5.77 | 5.64 to 5.88 | 2.13 to 2.17 | | at most 10 at tt |
 | Comparator delay at 0.2 mV (ns) | comparator | 1.0 | | 2.3 | | 0.7 | | target 12 at ss_cold |
-| DAC settling to 0.25 LSB after an MSB move (ns) | dac_settle | 4.2 | | 5.2 | | 3.2 | | target 14 less switch delay |
+| DAC settling to 0.25 LSB after an MSB move (ns) | dac_settle | 4.2 | | 5.2 | | 3.1 | | target 14 less switch delay |
 
 The rows bind at tt alone where the limit says so. The mismatch samples at ss_cold and ff_hot and
 the schematic figures come from `signoff sim` runs outside CI, and the extracted start-up samples
@@ -47,29 +50,58 @@ at ss_cold from `make crossed`. The comparator and DAC hold no part of amp_core,
 schematic figures only. The amplifier gain row is specified on the extracted layout of amp_core,
 and its own configuration, `signoff/amp_core.toml`, passes DRC, LVS and extraction (8,406 um2).
 
-The gain bench and the converter agree. amp_gain feeds the amplifier from floating top plates at
-the converter's phases, and the converter's own fit of CRES against the residue reads within 2%
-of it at every corner, on both netlists. Over the 20 samples at the locked corners the extracted
-gain holds 14.25 to 19.43, and `make crossed` (`doc/crossed_corners.md`) finds 13.77 to 23.05 with
-samples at the slow hot and fast cold ends, where the row allows 12 to 24.
+The model (`model/`, run by the `model` bench in the same CI run) takes its parameters from
+block runs at each corner with amp_core extracted, and converts 50 mismatch draws of a -1 dBFS tone at 1.038 kHz
+(17 cycles in 2^14 points, Hann window). Its figures:
+
+| Figure (model) | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| SNDR in 31.25 kHz, worst of 50 draws (dB) | 75.7 | 74.2 | 75.8 | at least 66 |
+| SNDR with DAC mismatch as the only error, worst draw (dB) | 75.9 | 75.8 | 75.8 | at least 72.9 |
+| SFDR, worst draw (dB) | 79.2 | 79.2 | 78.1 | at least 75 (stretch) |
+| SNDR without mismatch less SNDR with it, worst draw (dB) | 10.1 | 4.0 | 6.9 | at most 1 (stretch) |
+| Gain, from the gain run | 17.85 | 14.90 | 19.22 | |
+| k and Cp (fF), from the divider run | 0.959, 6.5 | 0.961, 6.7 | 0.956, 6.2 | |
+| Comparator noise, estimate from .noise (mV rms) | 2.4 | 9.0 | 1.8 | |
+| Amplifier noise over its window, estimate from .noise (uV rms) | 72 | 70 | 75 | |
+| Largest static error of the front end (LSB) | 0.003 | 0.002 | 0.075 | |
+
+DAC mismatch sets the SNDR at tt and ff_hot, and at ss_cold the comparator's noise estimate, which
+is pessimistic (`doc/notes/model.md`), adds about as much. The static error curve of the front end
+comes from `make static_inputs` (`model/static_error.csv`). It first read 0.285 LSB at full scale
+at ff_hot, which cost 3 dB of SFDR there, until the DAC's shared rail switches were made to close
+together (design review S4, `doc/notes/cdac_rail_skew.md`). The stretch row on the mismatch cost is
+not met, for the reason the plan's budgets give: 1 dB of the SNDR reached would need about 700 pF
+of DAC a side. Stretch rows are printed and gate nothing. The datasheet (`doc/datasheet.md`)
+carries the full table.
+
+The logic passes its own bench: 240 conversions checked against the frame with no failure, and no
+unknown output after reset asserted in each half cycle of the frame (`logic`). The stock OpenROAD
+flow routes `nilshape_ctrl` (199 cells) with no violation, and leaves 0.578 ns of setup slack at
+the slow corner and 0.114 ns of hold slack at the fast corner with a 5% derate (`logic_flow`).
 
 At tt the 20 codes of the ramp (`adc`, extracted amp_core) are 523, 525, 524, 524, 525, 527, 525,
 526, 528, 527, 527, 528, 529, 530, 528, 530, 530, 531, 531 and 532, against a ramp that rises from
-523.46 to 531.49. The codes dither around the ramp as the loop shapes the quantization error. The
-comparator-side parasitic Cp implied by the coefficient run is about 3 fF, well below the 20 fF
-that the loop was planned for. Untrimmed, three mismatch samples at tt put the mean code error at
-+0.17 to +1.25 LSB (`make adc_offset`, `doc/adc_offset.md`).
+523.46 to 531.49. The codes dither around the ramp as the loop shapes the quantization error, and
+the model, run free from the reset state, gives the same codes but for 9 of the 20, each one code
+apart. Untrimmed, three mismatch samples at tt put the mean code error at +0.17 to +1.25 LSB
+(`make adc_offset`, `doc/adc_offset.md`).
 
-The whole-converter run (`adc`: reset and 20 conversions, about 21 us) took 2,062 to 3,222
-CPU seconds of ngspice a corner in the CI run above, with the three corners side by side, and
-ff_hot was the slowest. The bench allows 108 minutes, twice that run. It sets a reltol of 1e-3
-for itself, which halves the number of time points. On three conversions at tt the residue, CRES and CINT1 voltages then moved by less than 15 uV against
-a run at 1e-4, and the full tt run gave the same codes and ramp error at both settings. The whole
-of `.ci/run` took 62 minutes on this 8-core machine, against an aim of 30, and the three adc
-corners take most of it.
+`doc/adc_offset.md` and `doc/crossed_corners.md` were made before the DAC's rail switches were
+made to close together (design review S4). That change moves the top plates only in the first
+nanosecond after track and leaves the ramp's codes as they were at every corner, and neither record
+has been run again since.
 
-Open items, such as the model, the logic bench and flow and the datasheet, are listed in
-`signoff/pending` and printed at the end of every CI run.
+The whole-converter run (`adc`: reset and 20 conversions, about 21 us) took 1,033 to 1,121 CPU
+seconds a corner in the CI run above, including the model's block runs (about 40 s). The bench sets a reltol of 1e-3, trapezoidal integration, a vntol of 10 uV, an abstol of
+10 pA and a 2 ns step limit for itself. Against gear integration at the same reltol and a 1 ns step
+limit these took 30% off a five-conversion run at tt, with the same codes and CRES and CINT1
+within 0.2%, and the full tt run gave the same codes as before. The bench allows 108 minutes,
+twice its slowest run before that change (3,222 CPU seconds at ff_hot in CI). The whole of
+`.ci/run` took 25 minutes on this 8-core machine, against an aim of 30, with both configurations
+ending in `SIGNOFF PASS` and every planted fault caught.
+
+Open items are listed in `signoff/pending` and printed at the end of every CI run.
 
 ## Getting started
 
@@ -83,13 +115,16 @@ make adc
 make test
 ```
 
-`make test` is what CI runs (`.ci/run`). Both call `tools/setup`, which installs `make`, `git` and
-NumPy (and `patch`) where they are missing and fails if a required tool is absent. `make all`
-builds the logic, a synthesis check and the layout of amp_core (`build/gds/amp_core.gds`).
+`make test` is what CI runs (`.ci/run`). Both call `tools/setup`, which installs `make`, `git`,
+`patch`, NumPy and Matplotlib where they are missing and fails if a required tool is absent.
+`make all` builds the logic, a synthesis check and the layout of amp_core
+(`build/gds/amp_core.gds`). `make model`, `make logic` and `make flow` run the model bench, the
+logic bench and the stock flow alone.
 
 Required tools: ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`), Icarus Verilog 13, Yosys
-with `read_slang`, KLayout with the kit's PCells, Magic and netgen (for LVS and extraction), the
-IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, and `signoff`, the
+with `read_slang`, KLayout with the kit's PCells, Magic and netgen (for LVS and extraction),
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2
+PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, and `signoff`, the
 project's sign-off command. `signoff` judges the benches against the specification's limits; its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list.
@@ -100,7 +135,14 @@ Longer runs stay out of CI and record their results in `doc/`:
 |---|---|---|
 | `make crossed` | Every block bench at four crossings of the specification's ranges, with mismatch samples | `doc/crossed_corners.md` |
 | `make adc_offset` | The whole converter at tt with three mismatch samples | `doc/adc_offset.md` |
-| `make png` | The picture of the drawn amp_core | `doc/amp_core_layout.png` |
+| `make static_inputs` | Ten static inputs to ±0.891 V with the loop filter held, at every corner | `model/static_error.csv`, read by the model |
+| `make power_up_order` | The whole converter from a cold start in the datasheet's order, at every corner | `doc/power_up_order.md` |
+| `make plots` | The datasheet's curves and the picture of the drawn amp_core, from a `signoff run` | `doc/*.png` |
+
+Four planted faults run in CI as [[fault]] entries, each a patch in `tests/faults/` applied to a
+copy: a CRES slice placed twice (caught by amp_gain), CINT1 drawn at the size of CRES (caught by
+the model's sndr), a slip in the layout of amp_core (caught by LVS in `signoff/amp_core.toml`), and
+an amplifier window one clock short in the logic (caught by logic_failures).
 
 ## Blocks
 
@@ -145,8 +187,10 @@ netlist, and `signoff/nilshape.toml` simulates that extraction in every bench th
 | `cells/` | One SPICE subcircuit a block |
 | `rtl/` | `nilshape_ctrl.sv` and its d_cosim wrapper |
 | `layout/` | The layout script of amp_core and the script of its picture |
-| `benches/` | ngspice decks, the whole-converter command bench and its measurements |
+| `benches/` | ngspice decks, the command benches (adc, model, logic, static inputs, power-up) and their measurements |
+| `model/` | The Python model of errors and noise, its block runs, and the static error table |
+| `flow/` | The stock OpenROAD flow's configuration, constraints and the script that runs it |
 | `signoff/` | The configurations, the locked copy of the limits, and `pending` |
 | `tests/` | Tests of the measurement code, the DAC units and the logic; `cases/` holds Icarus benches, `faults/` the planted faults |
-| `doc/` | Design review, design notes, the records of the longer runs and the layout picture |
+| `doc/` | Datasheet, design review, design notes, the records of the longer runs and the plots |
 | `tools/` | Set-up script and the scripts of the longer runs |

@@ -1,0 +1,200 @@
+# nilshape datasheet
+
+nilshape is a second-order noise-shaping SAR ADC for IHP SG13G2, built on sg13_lv devices. It
+samples a differential input at 1 MS/s and, with an oversampling ratio of 16, resolves a 31.25 kHz
+band. The 11-step SAR search runs on a split binary cap_cmim DAC with one redundant bit. Its residue
+is amplified by a duty-cycled inverter-based amplifier, whose gain comes from incomplete settling
+over a two-clock window, and integrated by two passive switched-capacitor integrators whose output
+is summed at the comparator input. The decimation filter is not part of the IP.
+
+The IP has two parts: the analog top `nilshape` (`cells/nilshape.spice` and the cells below it) and
+the control logic `nilshape_ctrl` (`rtl/nilshape_ctrl.sv`), which drives every phase from the
+clock. The residue amplifier and its bias (amp_core) are drawn and extracted. The DAC, switches,
+loop filter and comparator are schematics with junction areas and estimated wire loads.
+
+## Ports
+
+| Port | Part | Direction | Description |
+|---|---|---|---|
+| VINP, VINN | nilshape | in | Differential input, common mode 0.5 V, full scale 2.0 V peak-to-peak differential |
+| VREF | nilshape | in | Reference, 1.0 V, decoupled inside the IP by 5 pF |
+| VCM | nilshape | in | Common mode, 0.5 V, decoupled inside the IP by 5 pF |
+| VDDA | nilshape | supply | Analog supply, 1.08 to 1.32 V |
+| VDDD | both | supply | Logic supply, equal to VDDA |
+| VSS | both | supply | The one ground of both parts |
+| CLK | nilshape_ctrl | in | 32 MHz clock, 32 cycles a conversion |
+| RST_N | nilshape_ctrl | in | Asynchronous reset, active low, released on the clock |
+| CODE[10:0] | nilshape_ctrl | out | Output code, 0 to 1055, 527.5 at zero input |
+| VALID | nilshape_ctrl | out | High for one clock when CODE changes |
+
+Inside the IP, nilshape_ctrl drives TRACK, TOPRST, CMPCLK, AMPEN, RESRST, INT1, INT2, LFRST and the
+DAC moves UP[10:0] and DN[10:0] of the analog top, and reads the decision DEC. These nets are logic
+levels on VDDD.
+
+## Timing
+
+A conversion takes 32 cycles of CLK.
+
+| Cycles | Phase |
+|---|---|
+| 0 to 11 | Track: the DAC's bottom plates follow the input, the top plates sit at VCM |
+| 6 to 8 | INT2: CRES, which holds the first integrator's state since INT1, is shared with CINT2 |
+| 12, rising edge | Sampling instant: the top-plate switches open |
+| 13 to 23 | SAR search, one decision on each falling edge |
+| 24, rising edge | CODE is registered and VALID rises for one cycle |
+| 24 and 25 | Amplifier window |
+| 27 | INT1: the amplified residue is shared with the first integrator |
+
+A code is therefore available 12 cycles (375 ns) after its sampling instant. The code is the sum
+of the weights 512, 256, 128, 64, 32, 32, 16, 8, 4, 2 and 1 whose decision was 1. One LSB is
+2 VREF / 1056 = 1.894 mV differential, so the ideal code is 527.5 + (VINP - VINN) / 1.894 mV.
+
+While RST_N is low, the frame is held in track with the amplifier off, and every integrator and
+residue capacitor is shorted. RST_N is released through a two-stage synchroniser, and the first
+conversion samples at the rising edge of cycle 12 after that. The noise shaping needs a few
+conversions to settle, so the first four codes after reset should be discarded.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD (equal) | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| VREF | | 1.0 | | V |
+| VCM, input common mode | | 0.5 | | V |
+| Differential input | -1.0 | | 1.0 | V |
+| CLK frequency | | 32 | | MHz |
+| Input source impedance, each side | | 50 | | ohm |
+
+The figures below were simulated with VREF behind 5 ohm and 1 nH, VCM behind 100 ohm, the supplies
+behind 1 ohm and the clock with 100 ps edges into a kit buffer.
+
+## Power-up
+
+VDDA and VDDD must come up first. VREF, VCM and the input must not rise before VDDA, because they
+would forward-bias the junctions of the PMOS switches into the n-well. Hold RST_N low until the
+bias has started (10 us after VDDA at the latest) and the references have settled.
+
+The order was run on the whole converter at every corner by `make power_up_order`
+(`doc/power_up_order.md`, amp_core extracted, the other blocks on their schematics):
+
+| Step | Signal | Ramp | Start (us) | End (us) |
+|---|---|---|---|---|
+| 1 | VDDA and VDDD | 0 to the supply | 0 | 2 |
+| 2 | VREF and VCM | 0 to 1.0 V and to 0.5 V | 7 | 8 |
+| 3 | VINP and VINN | 0 to 0.5 V common mode | 8.5 | 9 |
+| 4 | RST_N | released | 9.5 | |
+
+The bias started within 4.4, 5.7 and 1.9 us at tt, ss_cold and ff_hot, the references and the
+input drew at most 13 uA while they rose, and the ramp after the release stayed within 0.7 to
+1.0 LSB of the input from the fifth conversion on. In a run with VREF and VCM up before VDDA (tt),
+VREF drove 13.5 mA into the forward-biased junctions, which is what the order avoids.
+
+## Electrical characteristics
+
+Each figure gives its source: model (M), transistors with amp_core extracted and the other blocks
+on their schematics (E), or schematic only (S). The runs are named in the last column and listed
+below the table. The three columns are the specification's corners: tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 105 C, fast passives). No trim is applied, so
+offsets and gain errors are untrimmed.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| **Converter** | | | | | | | |
+| Sampling rate | 32 MHz clock | 1 | 1 | 1 | MS/s | design | |
+| Signal band | OSR 16 | 31.25 | 31.25 | 31.25 | kHz | design | |
+| Code range | | 0 to 1055 | 0 to 1055 | 0 to 1055 | | design | |
+| SNDR | -1 dBFS at 1.038 kHz, in band, worst of 50 mismatch draws | 75.7 | 74.2 | 75.8 | dB | M | model |
+| SNDR, median of 50 draws | as above | 79.8 | 76.6 | 79.2 | dB | M | model |
+| SFDR | as above, worst draw | 79.2 | 79.2 | 78.1 | dB | M | model |
+| SNDR with DAC mismatch alone | as above, worst draw | 75.9 | 75.8 | 75.8 | dB | M | model |
+| Ramp error | 8 LSB ramp, conversions 5 to 20 | 1.43 | 0.96 | 0.74 | LSB | E | adc |
+| Offset, mean code error | same ramp, no mismatch | +0.05 | -0.01 | -0.01 | LSB | E | adc |
+| Offset under mismatch | 3 samples at tt | +0.17 to +1.25 | | | LSB | E | adc_offset |
+| Static error of the front end | ±0.891 V input | ∓0.003 | ∓0.001 | ∓0.075 | LSB | E | static_inputs |
+| Gain error | slope of the static error over ±0.891 V | -0.0007 | -0.0002 | -0.016 | % | E | static_inputs |
+| Model against transistor codes | 20-conversion ramp from reset, free-running | 0.67 | 0.50 | 0.45 | LSB rms | E and M | adc |
+| **Power** | | | | | | | |
+| Analog power | VDDA, VREF and VCM, converting | 17.2 | 17.4 | 17.8 | uW | E | adc |
+| Logic power, in simulation | VDDD: boundary buffers and bridges of the bench | 1.5 | 1.1 | 2.9 | uW | E | adc |
+| VDDA current under reset | bias and leakage | 1.21 | 0.81 | 2.07 | uA | E | power_up_order |
+| Bias start-up | from VDDA at 10%, worse of 2 us and 10 ms ramps | 4.4 | 5.7 | 2.0 | us | E | bias_startup |
+| **Residue amplifier** | | | | | | | |
+| Gain | end of the 62.5 ns window, both signs | 17.8 | 14.9 | 19.2 | V/V | E | amp_gain |
+| Gain under mismatch | 20 samples | 17.3 to 18.3 | 14.25 to 15.70 | 18.9 to 19.4 | V/V | E | amp_gain |
+| Common-mode loop phase margin | enabled and loaded | 82.2 | 82.9 | 82.1 | deg | E | amp_cm_loop |
+| Offset at CRES | no mismatch | 0.14 | -0.06 | 0.27 | mV | E | model |
+| Input noise over the window | estimate from .noise | 72 | 70 | 75 | uV rms | E | model |
+| **Comparator** | | | | | | | |
+| Decision delay | 0.2 mV input | 1.0 | 2.3 | 0.7 | ns | S | comparator |
+| Offset | no mismatch | 0.19 | 0.06 | -0.06 | mV | S | model |
+| Input noise | estimate from .noise, an upper bound | 2.4 | 9.0 | 1.8 | mV rms | S | model |
+| **DAC and loop filter** | | | | | | | |
+| Unit capacitor | 2.39 um square cap_cmim | 8.95 | 9.80 | 8.10 | fF | S | model |
+| Unit mismatch | kit figure, 1%/sqrt(area) | 0.42 | 0.42 | 0.42 | % | S | model |
+| Settling after an MSB move | to 0.25 LSB | 4.2 | 5.2 | 3.1 | ns | S | dac_settle |
+| Top-plate attenuation | | 0.988 | 0.989 | 0.987 | | S | model |
+| a1, a2 | coefficient run | 0.267, 0.152 | 0.267, 0.151 | 0.268, 0.152 | | S | model |
+| k, comparator-side Cp | divider run | 0.959, 6.5 fF | 0.961, 6.7 fF | 0.956, 6.2 fF | | S | model |
+| **Logic** | | | | | | | |
+| Cells after the stock flow | ihp-sg13g2 | 199 | | | | flow | logic_flow |
+| Setup slack | slow Liberty corner, 5% derate | 0.578 | | | ns | flow | logic_flow |
+| Hold slack | fast Liberty corner, 5% derate | 0.114 | | | ns | flow | logic_flow |
+| Routing violations | | 0 | | | | flow | logic_flow |
+| Conversions checked | self-checking bench in Icarus | 240, no failure | | | | RTL | logic |
+| Outputs unknown after reset | reset in each half cycle of the frame | 0 | | | | RTL | logic |
+
+The runs:
+
+| Run | Command | Record |
+|---|---|---|
+| adc, model, amp_gain, amp_cm_loop, bias_startup, logic, logic_flow | `signoff run signoff/nilshape.toml` in `.ci/run` on a clean clone | build/signoff/nilshape/spec/table.md and each run's log |
+| amp_gain samples at ss_cold and ff_hot | `signoff sim signoff/nilshape.toml amp_gain --corner tt,ss_cold,ff_hot --out build/runs/amp` (20 samples at each) | its run logs |
+| comparator, dac_settle | `signoff sim signoff/nilshape.toml BENCH --schematic` | `doc/notes/cdac_rail_skew.md` for dac_settle |
+| static_inputs | `make static_inputs` | `model/static_error.csv`, `doc/notes/static_inputs.md` |
+| power_up_order | `make power_up_order` | `doc/power_up_order.md` |
+| adc_offset | `make adc_offset`, made before the DAC's rail switches were made to close together | `doc/adc_offset.md` |
+
+Noise of the clocked blocks is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The amplifier's is its input-referred .noise spectrum shaped by
+the window's integration. The comparator's is its input-referred .noise at the balanced point of
+its latch with the clock high, where the input pair sits in triode and the gain to the outputs is
+low, so the estimate is pessimistic, most of all at ss_cold. The model takes both as they are, so
+its SNDR at ss_cold is conservative.
+
+The SNDR is set by DAC mismatch, and at ss_cold also by the comparator's noise estimate. The front
+end's static error is a slight compression of the largest inputs, 0.075 LSB at full scale at ff_hot,
+left by the top plate's dip when the DAC leaves track (`doc/notes/static_inputs.md`). The logic
+power above is that of the bench's buffers. The synthesised logic's own power has not been
+estimated. The mismatch cost stretch row (at most 1 dB) is missed at every corner, for the reason
+given in the budgets of the design: mismatch is allotted 1 dB of the 66 dB row, not 1 dB of the SNDR
+reached.
+
+## Curves
+
+The curves are drawn by `make plots PLOT_RUNS="build/signoff/nilshape build/runs/amp"`
+(`tools/plots.py`) from the CI run above and, for the gain samples at ss_cold and ff_hot, from the
+amp_gain run with samples at every corner.
+
+The model's output spectrum at the worst of the 50 draws, at the corner with the lowest SNDR. The
+noise rises at 40 dB a decade above the band, as a second-order loop shapes it.
+
+![Model output spectrum](model_spectrum.png)
+
+SNDR against input amplitude from the model at the same corner, worst and median of 10 draws.
+
+![SNDR against amplitude](model_sndr_amplitude.png)
+
+The 20 codes of the transistor run at tt against the ramp, with the model's codes from the reset
+state. The first four conversions (shaded) are not judged.
+
+![Transistor ramp at tt](adc_ramp_tt.png)
+
+The residue amplifier's gain at the three corners, with 20 mismatch samples at each, against the
+12 to 24 of the gain row.
+
+![Amplifier gain over corners](amp_gain_corners.png)
+
+The drawn amp_core (105 x 80 um).
+
+![amp_core layout](amp_core_layout.png)
