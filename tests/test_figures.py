@@ -144,3 +144,15 @@ class AdcSamples(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RecordedState(unittest.TestCase):
+    def test_recorded_state_reads_back(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = pathlib.Path(folder) / "run"
+            figures.record_state(run, pathlib.Path(folder))
+            self.assertEqual(figures.recorded_state(run), "a tree outside git")
+
+    def test_missing_record_says_so(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(figures.recorded_state(folder), "an unrecorded state of the tree")

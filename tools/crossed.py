@@ -260,14 +260,9 @@ def main():
         return Call.run(benches, corner, samples, args.jobs, out)
 
     # The circuits are read when the runs start, so their state is taken then.
-    source = ROOT / OUT / "source.txt"
     if not args.table_only:
-        source.parent.mkdir(parents=True, exist_ok=True)
-        source.write_text(figures.source_state(ROOT) + "\n")
-    try:
-        state = source.read_text().strip()
-    except OSError:
-        state = "an unrecorded state of the tree"
+        figures.record_state(ROOT / OUT, ROOT)
+    state = figures.recorded_state(ROOT / OUT)
 
     calls = {corner: call(BENCHES, corner, 0, OUT / corner) for corner in CORNERS}
     sampled = {(bench, name, corner, row): call([bench], corner, SAMPLES, OUT / f"mismatch_{bench}_{corner}")

@@ -110,3 +110,18 @@ def source_state(root):
     if not changed:
         return f"commit {commit}"
     return f"commit {commit} with uncommitted changes to {', '.join(changed)}"
+
+
+def record_state(folder, root):
+    """Notes the tree's state in folder/source.txt, before the runs read the circuits."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "source.txt").write_text(source_state(root) + "\n")
+
+
+def recorded_state(folder):
+    """The state noted by record_state, or a plain word that there is none."""
+    try:
+        return (pathlib.Path(folder) / "source.txt").read_text().strip()
+    except OSError:
+        return "an unrecorded state of the tree"

@@ -93,15 +93,10 @@ def main():
     args = parser.parse_args()
     run, reversed_run = pathlib.Path(args.run), pathlib.Path(args.reversed)
 
-    source = run.parent / "source.txt"
     if args.record:
-        source.parent.mkdir(parents=True, exist_ok=True)
-        source.write_text(figures.source_state(ROOT) + "\n")
+        figures.record_state(run.parent, ROOT)
         return
-    try:
-        state = source.read_text().strip()
-    except OSError:
-        state = "an unrecorded state of the tree"
+    state = figures.recorded_state(run.parent)
 
     # what each signoff sim call printed is kept beside its folder
     text, groups = "", {}

@@ -84,15 +84,10 @@ def main():
     summary = pathlib.Path(args.summary) if args.summary else run.parent / "sim.log"
 
     # The circuits are read when the runs start, so their state is taken then.
-    source = run.parent / "source.txt"
     if args.record:
-        source.parent.mkdir(parents=True, exist_ok=True)
-        source.write_text(figures.source_state(ROOT) + "\n")
+        figures.record_state(run.parent, ROOT)
         return
-    try:
-        state = source.read_text().strip()
-    except OSError:
-        state = "an unrecorded state of the tree"
+    state = figures.recorded_state(run.parent)
 
     try:
         text = summary.read_text()
