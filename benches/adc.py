@@ -65,6 +65,26 @@ def compile_logic(folder):
 spiceinit = blocks.spiceinit
 
 
+def supplies(vdda, vddd, vref, vcm):
+    """Supply and reference sources, each a level or a waveform, behind the bench impedances."""
+    return f"""VGROUND VSS 0 0
+VSUPA SUPA 0 {vdda}
+RSUPA SUPA VDDA 1
+VSUPD SUPD 0 {vddd}
+RSUPD SUPD VDDD 1
+VSUPREF SUPREF 0 {vref}
+RSUPREF SUPREF REFL 5
+LSUPREF REFL VREF 1n
+VSUPCM SUPCM 0 {vcm}
+RSUPCM SUPCM VCM 100"""
+
+
+def clock(vddd):
+    """The bench clock, 100 ps edges into a kit buffer on VDDD."""
+    return f"""VCLK CLKSRC 0 PULSE(0 {vddd} {PERIOD / 2} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
+XCLKB CLKB CLKSRC VDDD VSS sg13g2_buf_2"""
+
+
 def deck(env, vvp, stop):
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
@@ -92,16 +112,7 @@ def deck(env, vvp, stop):
 .include {ROOT / 'cells' / 'nilshape.spice'}
 
 * supplies behind their source impedances
-VGROUND VSS 0 0
-VSUPA SUPA 0 {vdd}
-RSUPA SUPA VDDA 1
-VSUPD SUPD 0 {vddd}
-RSUPD SUPD VDDD 1
-VSUPREF SUPREF 0 {vref}
-RSUPREF SUPREF REFL 5
-LSUPREF REFL VREF 1n
-VSUPCM SUPCM 0 {vcm}
-RSUPCM SUPCM VCM 100
+{supplies(vdd, vddd, vref, vcm)}
 
 * differential ramp, 50 ohm a side
 VINDP SRCP 0 PWL(0 {vcm + low / 2} {stop} {vcm + high / 2})
@@ -110,8 +121,7 @@ VINDN SRCN 0 PWL(0 {vcm - low / 2} {stop} {vcm - high / 2})
 RINN SRCN VINN 50
 
 * clock and reset
-VCLK CLKSRC 0 PULSE(0 {vddd} {PERIOD / 2} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
-XCLKB CLKB CLKSRC VDDD VSS sg13g2_buf_2
+{clock(vddd)}
 VRST RST_N 0 PWL(0 0 {RESET_END} 0 {RESET_END + 100e-12} {vddd})
 
 {logic}

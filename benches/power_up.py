@@ -9,7 +9,8 @@ import sys
 import numpy as np
 
 from benches import measure
-from benches.adc import CODE_BITS, CYCLES, PERIOD, ROOT, UNITS, compile_logic, environment, spiceinit
+from benches.adc import (CODE_BITS, CYCLES, PERIOD, ROOT, UNITS,
+                          clock, compile_logic, environment, spiceinit, supplies)
 from model import blocks
 
 # ramps as (start, end) in seconds, and the reset release
@@ -158,16 +159,8 @@ def deck(env, vvp, order, converting):
 .include {ROOT / 'cells' / 'nilshape.spice'}
 
 * supplies and references ramped from zero behind their source impedances
-VGROUND VSS 0 0
-VSUPA SUPA 0 {ramp(supplies_start, supplies_end, vdd)}
-RSUPA SUPA VDDA 1
-VSUPD SUPD 0 {ramp(supplies_start, supplies_end, vddd)}
-RSUPD SUPD VDDD 1
-VSUPREF SUPREF 0 {ramp(references_start, references_end, vref)}
-RSUPREF SUPREF REFL 5
-LSUPREF REFL VREF 1n
-VSUPCM SUPCM 0 {ramp(references_start, references_end, vcm)}
-RSUPCM SUPCM VCM 100
+{supplies(ramp(supplies_start, supplies_end, vdd), ramp(supplies_start, supplies_end, vddd),
+          ramp(references_start, references_end, vref), ramp(references_start, references_end, vcm))}
 
 * input from zero to its common mode, then a slow ramp, 50 ohm a side
 VINDP SRCP 0 {source(1)}
@@ -177,8 +170,7 @@ RINN SRCN VINN 50
 
 * The clock source swings to the full logic level from the start, and reaches the IP
 * only through the kit buffer on VDDD.
-VCLK CLKSRC 0 PULSE(0 {vddd} {PERIOD / 2} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
-XCLKB CLKB CLKSRC VDDD VSS sg13g2_buf_2
+{clock(vddd)}
 VRST RST_N 0 {release}
 
 {logic}

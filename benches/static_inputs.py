@@ -9,7 +9,8 @@ import sys
 import numpy as np
 
 from benches import measure
-from benches.adc import CODE_BITS, CYCLES, PERIOD, RESET_END, ROOT, UNITS, compile_logic, environment, spiceinit
+from benches.adc import (CODE_BITS, CYCLES, PERIOD, RESET_END, ROOT,
+                          UNITS, clock, compile_logic, environment, spiceinit, supplies)
 from model import blocks
 
 # The zero input and the small step after it come first, so the step is read between
@@ -131,16 +132,7 @@ def deck(env, vvp, inputs):
 .include {ROOT / 'cells' / 'nilshape.spice'}
 
 * supplies behind their source impedances
-VGROUND VSS 0 0
-VSUPA SUPA 0 {vdd}
-RSUPA SUPA VDDA 1
-VSUPD SUPD 0 {vddd}
-RSUPD SUPD VDDD 1
-VSUPREF SUPREF 0 {vref}
-RSUPREF SUPREF REFL 5
-LSUPREF REFL VREF 1n
-VSUPCM SUPCM 0 {vcm}
-RSUPCM SUPCM VCM 100
+{supplies(vdd, vddd, vref, vcm)}
 
 * static inputs, 50 ohm a side, changed after each conversion's last move
 VINDP SRCP 0 {source(inputs, vcm, 1)}
@@ -149,8 +141,7 @@ VINDN SRCN 0 {source(inputs, vcm, -1)}
 RINN SRCN VINN 50
 
 * clock, reset and hold
-VCLK CLKSRC 0 PULSE(0 {vddd} {PERIOD / 2} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
-XCLKB CLKB CLKSRC VDDD VSS sg13g2_buf_2
+{clock(vddd)}
 VRST RST_N 0 PWL(0 0 {RESET_END} 0 {RESET_END + 100e-12} {vddd})
 VHOLD HOLD 0 {vddd}
 
