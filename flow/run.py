@@ -54,6 +54,26 @@ def worst_slacks(report):
     return slacks
 
 
+def logic_power(report):
+    """Total power (W) at each corner from the report_power section of the flow's final report."""
+    if "finish report_power" not in report:
+        raise ReportError("the final report has no report_power section")
+    section = report.split("finish report_power", 1)[1].split("=====", 1)[0]
+    totals, corner = {}, None
+    for line in section.splitlines():
+        if line.startswith("Corner:"):
+            corner = line.split(":", 1)[1].strip()
+        elif line.startswith("Total"):
+            match = re.fullmatch(rf"Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+100\.0%\s*", line)
+            if corner is None or not match:
+                raise ReportError(f"unreadable power line: {line!r}")
+            totals[corner] = float(match.group(4))
+            corner = None
+    if set(totals) != set(CORNERS):
+        raise ReportError(f"power for the corners {sorted(totals)}, not {sorted(CORNERS)}")
+    return totals
+
+
 def worse_of(by_corner):
     """The smaller setup and hold slack over the corners."""
     if not by_corner:
@@ -124,12 +144,20 @@ def main():
     except ReportError as error:
         sys.exit(f"logic_flow: {error}, see {route_log}")
     worst = worse_of(by_corner)
+    final_report = work / "reports" / PLATFORM / DESIGN / "base" / "6_finish.rpt"
+    try:
+        power = logic_power(final_report.read_text(errors="replace"))
+    except (OSError, ReportError) as error:
+        sys.exit(f"logic_flow: {error}, see {final_report}")
 
     for corner, slacks in by_corner.items():
         print(f"{corner}: setup {slacks['setup']:.4f} ns, hold {slacks['hold']:.4f} ns")
     print(f"route_violations = {violations}")
     print(f"setup_slack = {worst['setup']:.4f}")
     print(f"hold_slack = {worst['hold']:.4f}")
+    # the flow's estimate at its default switching activity
+    for corner, watts in power.items():
+        print(f"logic_power_{corner} = {watts * 1e6:.1f}")
     print(f"wall_seconds = {wall:.0f}")
     print(f"cpu_seconds = {cpu:.0f}")
 

@@ -17,6 +17,34 @@ def case(name):
     return (CASES / name).read_text()
 
 
+class TestPower(unittest.TestCase):
+
+    def test_totals_by_corner(self):
+        power = run.logic_power(case("flow_power.rpt"))
+        self.assertAlmostEqual(power["slow"], 9.91e-05)
+        self.assertAlmostEqual(power["fast"], 1.50e-04)
+
+    def test_corner_names_are_not_swapped(self):
+        report = case("flow_power.rpt").replace("Corner: slow", "Corner: tmp").replace(
+            "Corner: fast", "Corner: slow").replace("Corner: tmp", "Corner: fast")
+        power = run.logic_power(report)
+        self.assertAlmostEqual(power["fast"], 9.91e-05)
+        self.assertAlmostEqual(power["slow"], 1.50e-04)
+
+    def test_missing_section_fails(self):
+        with self.assertRaises(run.ReportError):
+            run.logic_power(case("flow_power.rpt").replace("finish report_power", "finish report_other"))
+
+    def test_missing_corner_fails(self):
+        report = case("flow_power.rpt")
+        with self.assertRaises(run.ReportError):
+            run.logic_power(report[:report.index("Corner: fast")])
+
+    def test_garbled_total_fails(self):
+        with self.assertRaises(run.ReportError):
+            run.logic_power(case("flow_power.rpt").replace("9.91e-05", "9.91e-0x", 1))
+
+
 class TestRouteLog(unittest.TestCase):
 
     def test_last_count_is_taken(self):

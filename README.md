@@ -78,7 +78,9 @@ carries the full table.
 The logic passes its own bench: 240 conversions checked against the frame with no failure, and no
 unknown output after reset asserted in each half cycle of the frame (`logic`). The stock OpenROAD
 flow routes `nilshape_ctrl` (199 cells) with no violation, and leaves 0.578 ns of setup slack at
-the slow corner and 0.114 ns of hold slack at the fast corner with a 5% derate (`logic_flow`).
+the slow corner and 0.114 ns of hold slack at the fast corner with a 5% derate (`logic_flow`). The
+flow estimates the logic's power at 99 uW (slow corner) to 150 uW (fast corner) at its default
+switching activity, printed apart from the analog power as the specification asks.
 
 At tt the 20 codes of the ramp (`adc`, extracted amp_core) are 523, 525, 524, 524, 525, 527, 525,
 526, 528, 527, 527, 528, 529, 530, 528, 530, 530, 531, 531 and 532, against a ramp that rises from

@@ -117,6 +117,7 @@ offsets and gain errors are untrimmed.
 | **Power** | | | | | | | |
 | Analog power | VDDA, VREF and VCM, converting | 17.2 | 17.4 | 17.8 | uW | E | adc |
 | Logic power, in simulation | VDDD: boundary buffers and bridges of the bench | 1.5 | 1.1 | 2.9 | uW | E | adc |
+| Logic power, synthesised nilshape_ctrl | stock flow's estimate at its default switching activity, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners | 99 (slow) | | 150 (fast) | uW | flow | logic_flow |
 | VDDA current under reset | bias and leakage | 1.21 | 0.81 | 2.07 | uA | E | power_up_order |
 | Bias start-up | from VDDA at 10%, worse of 2 us and 10 ms ramps | 4.4 | 5.7 | 2.0 | us | E | bias_startup |
 | **Residue amplifier** | | | | | | | |
@@ -165,10 +166,12 @@ its SNDR at ss_cold is conservative.
 The SNDR is set by DAC mismatch, and at ss_cold also by the comparator's noise estimate. The front
 end's static error is a slight compression of the largest inputs, 0.075 LSB at full scale at ff_hot,
 left by the top plate's dip when the DAC leaves track (`doc/notes/static_inputs.md`). The logic
-power above is that of the bench's buffers. The synthesised logic's own power has not been
-estimated. The mismatch cost stretch row (at most 1 dB) is missed at every corner, for the reason
-given in the budgets of the design: mismatch is allotted 1 dB of the 66 dB row, not 1 dB of the SNDR
-reached.
+power from the adc run is that of the bench's buffers and bridges, since the logic itself runs in
+Icarus. The flow's estimate for the synthesised logic is larger, about 100 to 150 uW at 32 MHz, two
+thirds of it the internal power of its 48 flip-flops, and it assumes the flow's default switching
+activity rather than the frame's. The mismatch cost stretch row (at most 1 dB) is missed at every
+corner, for the reason given in the budgets of the design: mismatch is allotted 1 dB of the 66 dB
+row, not 1 dB of the SNDR reached.
 
 ## Curves
 

@@ -56,3 +56,7 @@ The whole bench took 66 s of wall time and 77 s of CPU (flow and both timing run
 Nothing in the flow failed. The traps known on this machine for the stock flow and ihp-sg13g2 (the fanout limit in the clock tree, the tracks, the fill without decap cells and the size of the core) were set from the first run, and that run routed clean with positive slack at both corners. The final report's extraction writes and removes a scratch file in the working directory, so the bench runs make from its own folder under $SIGNOFF_DIR.
 
 The bench does not run KLayout DRC or LVS on the flow's GDS, and no row reads the flow's power or IR-drop reports.
+
+The bench also prints the total power of the flow's report_power at each corner (logic_power_slow
+and logic_power_fast, in uW), 99 and 150 uW. That is an estimate at the flow's default switching
+activity, not at the frame's, and two thirds of it is the internal power of the flip-flops.
