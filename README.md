@@ -95,13 +95,14 @@ nanosecond after track and leaves the ramp's codes as they were at every corner,
 has been run again since.
 
 The whole-converter run (`adc`: reset and 20 conversions, about 21 us) took 1,033 to 1,121 CPU
-seconds a corner in the CI run above, including the model's block runs (about 40 s). The bench sets a reltol of 1e-3, trapezoidal integration, a vntol of 10 uV, an abstol of
+seconds a corner in the CI runs, including the model's block runs (about 40 s). The bench sets a reltol of 1e-3, trapezoidal integration, a vntol of 10 uV, an abstol of
 10 pA and a 2 ns step limit for itself. Against gear integration at the same reltol and a 1 ns step
 limit these took 30% off a five-conversion run at tt, with the same codes and CRES and CINT1
 within 0.2%, and the full tt run gave the same codes as before. The bench allows 108 minutes,
 twice its slowest run before that change (3,222 CPU seconds at ff_hot in CI). The whole of
-`.ci/run` took 25 minutes on this 8-core machine, against an aim of 30, with both configurations
-ending in `SIGNOFF PASS` and every planted fault caught.
+`.ci/run` took 21 minutes on this 8-core machine (25 in an earlier run of the same benches),
+against an aim of 30, with both configurations ending in `SIGNOFF PASS` and every planted fault
+caught.
 
 Open items are listed in `signoff/pending` and printed at the end of every CI run.
 
