@@ -127,20 +127,25 @@ VRST RST_N 0 PWL(0 0 {RESET_END} 0 {RESET_END + 100e-12} {vddd})
 {logic}
 XDUT {ports} nilshape
 
-* The integrator plates float behind open switches, so the operating point needs a
+{transient(saves, stop, "2n")}
+"""
+
+
+def transient(saves, stop, step_limit):
+    """The shunt for the floating plates, and a transient that writes the saved nodes to waves.txt."""
+    return f"""* The integrator plates float behind open switches, so the operating point needs a
 * path to ground. At 1 Tohm a 25 fF plate pair holding 50 mV loses about 2 uV a microsecond.
 .option rshunt=1e12
 
 .save {saves}
-.tran 0.5n {stop} 0 2n
+.tran 0.5n {stop} 0 {step_limit}
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt {saves}
 .endc
-.end
-"""
+.end"""
 
 
 def model_parameters(folder):

@@ -10,7 +10,8 @@ import numpy as np
 
 from benches import measure
 from benches.adc import (CODE_BITS, CYCLES, PERIOD, ROOT, UNITS,
-                          clock, compile_logic, environment, spiceinit, supplies)
+                          clock, compile_logic, environment, spiceinit, supplies,
+                          transient)
 from model import blocks
 
 # ramps as (start, end) in seconds, and the reset release
@@ -176,19 +177,7 @@ VRST RST_N 0 {release}
 {logic}
 XDUT {ports} nilshape
 
-* The integrator plates float behind open switches, so the operating point needs a
-* path to ground.
-.option rshunt=1e12
-
-.save {saves}
-.tran 0.5n {stop:.4e} 0 1n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt {saves}
-.endc
-.end
+{transient(saves, f"{stop:.4e}", "1n")}
 """
 
 

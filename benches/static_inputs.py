@@ -10,7 +10,8 @@ import numpy as np
 
 from benches import measure
 from benches.adc import (CODE_BITS, CYCLES, PERIOD, RESET_END, ROOT,
-                          UNITS, clock, compile_logic, environment, spiceinit, supplies)
+                          UNITS, clock, compile_logic, environment, spiceinit, supplies,
+                          transient)
 from model import blocks
 
 # The zero input and the small step after it come first, so the step is read between
@@ -148,19 +149,7 @@ VHOLD HOLD 0 {vddd}
 {held_logic(vvp)}
 XDUT {ports} nilshape
 
-* The integrator plates float behind open switches, so the operating point needs a
-* path to ground.
-.option rshunt=1e12
-
-.save {saves}
-.tran 0.5n {stop_time(len(inputs))} 0 1n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt {saves}
-.endc
-.end
+{transient(saves, stop_time(len(inputs)), "1n")}
 """
 
 
