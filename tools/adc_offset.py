@@ -1,6 +1,5 @@
 """Untrimmed code offset of the whole converter under mismatch, written to doc/adc_offset.md."""
 
-import argparse
 import pathlib
 import sys
 
@@ -39,13 +38,8 @@ def sample_row(run, sample, fault):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="the --out folder of the signoff sim call")
-    parser.add_argument("--summary", help="what signoff sim printed (default: sim.log beside the run folder)")
-    parser.add_argument("--record", action="store_true", help="note the state of the tree before the runs start")
-    args = parser.parse_args()
-    run = pathlib.Path(args.run)
-    summary = pathlib.Path(args.summary) if args.summary else run.parent / "sim.log"
+    args = figures.run_arguments(__doc__)
+    run, summary = args.run, args.summary
 
     # The circuits are read when the runs start, so their state is taken then.
     if args.record:

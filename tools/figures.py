@@ -1,5 +1,6 @@
 """Figures of signoff sim runs, read from its summary lines and from each run's log."""
 
+import argparse
 import math
 import pathlib
 import re
@@ -19,15 +20,19 @@ SUMMARY = re.compile(rf"^\w+=(?:none|{VALUE})(?:, \w+=(?:none|{VALUE}))*(?: and 
 
 # a run's own log
 
+def read_text(path):
+    try:
+        return pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error.strerror}") from error
+
+
 def read_log(path):
     """Every 'name = value' line of a log, as lists of values by name in printed order.
 
     A value that is not a finite number is kept as None, so that only its own figure fails.
     """
-    try:
-        text = pathlib.Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise FigureError(f"cannot read {path}: {error.strerror}") from error
+    text = read_text(path)
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -110,6 +115,19 @@ def source_state(root):
     if not changed:
         return f"commit {commit}"
     return f"commit {commit} with uncommitted changes to {', '.join(changed)}"
+
+
+def run_arguments(description):
+    """The --out folder of one signoff sim call, what it printed, and whether to record the tree."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", type=pathlib.Path, help="the --out folder of the signoff sim call")
+    parser.add_argument("--summary", type=pathlib.Path,
+                        help="what signoff sim printed (default: sim.log beside the run folder)")
+    parser.add_argument("--record", action="store_true", help="note the state of the tree before the runs start")
+    args = parser.parse_args()
+    if args.summary is None:
+        args.summary = args.run.parent / "sim.log"
+    return args
 
 
 def record_state(folder, root):

@@ -34,10 +34,7 @@ REVERSED_COLUMNS = [("vref_current_peak", "Largest current from VREF (mA)", "{:.
 
 def read_codes(path):
     """[(code, ramp)] of the conversion lines of a run's log, which must all be there."""
-    try:
-        text = pathlib.Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise figures.FigureError(f"cannot read {path}: {error.strerror}") from error
+    text = figures.read_text(path)
     rows = []
     for line in text.splitlines():
         if not line.startswith("conversion"):

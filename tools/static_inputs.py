@@ -1,6 +1,5 @@
 """Static error of the converter front end at each corner, written to model/static_error.csv."""
 
-import argparse
 import math
 import pathlib
 import re
@@ -29,10 +28,7 @@ def read_run(path):
 
     Every input line must parse, and the inputs must be the bench's own, in its order.
     """
-    try:
-        text = pathlib.Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise figures.FigureError(f"cannot read {path}: {error.strerror}") from error
+    text = figures.read_text(path)
     rows = []
     for line in text.splitlines():
         if not line.startswith("input "):
@@ -75,13 +71,8 @@ def netlist_note(statement):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="the --out folder of the signoff sim call")
-    parser.add_argument("--summary", help="what signoff sim printed (default: sim.log beside the run folder)")
-    parser.add_argument("--record", action="store_true", help="note the state of the tree before the runs start")
-    args = parser.parse_args()
-    run = pathlib.Path(args.run)
-    summary = pathlib.Path(args.summary) if args.summary else run.parent / "sim.log"
+    args = figures.run_arguments(__doc__)
+    run, summary = args.run, args.summary
 
     # The circuits are read when the runs start, so their state is taken then.
     if args.record:
