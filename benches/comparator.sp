@@ -28,7 +28,7 @@ xdut INP INN CLK DEC VDDA 0 comparator
 xload DEC_BUF DEC VDDD 0 sg13g2_buf_2
 
 .tran 20p 190n 0 50p
-.save v(clk) v(dec) v(inp) v(inp_src) v(vdda_src) v(vddd) i(vdda)
+.save v(clk) v(dec) v(inp) v(inn) v(inp_src) v(diff) v(vdda_src) v(vddd) i(vdda)
 
 .control
 run
@@ -80,5 +80,11 @@ echo "energy = $&energy"
 let kick = 1e3*abs(v(inp) - v(inp_src))
 meas tran kickback max kick from=32n to=188n > /dev/null
 echo "kickback = $&kickback"
+
+* differential kickback while the clock is high, against the 30 mV that the redundant step
+* covers; the input settles from its own steps while the clock is low
+let kick_diff = 1e3*abs(v(inp) - v(inn) - v(diff))*(v(clk) gt half)
+meas tran kickback_diff max kick_diff from=32n to=188n > /dev/null
+echo "kickback_diff = $&kickback_diff"
 .endc
 .end

@@ -1,41 +1,55 @@
-* StrongARM comparator with SR latch
+* StrongARM comparator with PMOS input pair and SR latch
 
 .subckt comparator INP INN CLK DEC VDDA VSS
 
+* local clock inverter
+* The PMOS tail and the NMOS reset switches both want the complement of CMPCLK.
+XMCN CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCP CLKB CLK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * tail and input pair
-XMT TAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ not the limit, the pair is
-XMIP XP INP TAIL VSS sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ L = 0.5 um for a lower threshold at 0.4 V common mode cold
-XMIN XN INN TAIL VSS sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 2.0 fF in reset, 7.7 fF at the end of evaluation (tt)
+* A PMOS pair meets the offset budget at a third of the gate area of an NMOS one, which
+* keeps the comparator side of CINT2 light (doc/notes/comparator_offset_sizing.md).
+XMT TAIL CLKB VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMIP XP INP TAIL VDDA sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2 um2 for offset, wide and short for gm/I
+XMIN XN INN TAIL VDDA sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* integration capacitance
+* 10 fF on each drain of the pair lengthens the integration, which sets the noise (0.74 mV
+* rms at ff_hot against 1.4 mV without) and refers less of the latch's offset to the input.
+XCXP XP VSS cap_cmim w=2.55u l=2.55u
+XCXN XN VSS cap_cmim w=2.55u l=2.55u
 
 * cross-coupled pairs
-XMNP OUTP OUTN XP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNN OUTN OUTP XN VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPP OUTP OUTN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPN OUTN OUTP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPP OUTP OUTN XP VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPN OUTN OUTP XN VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNP OUTP OUTN VSS VSS sg13_lv_nmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ latch offset: this pair set most of it at 1 x 0.3 um
+XMNN OUTN OUTP VSS VSS sg13_lv_nmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* reset
-XMRP OUTP CLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 15 ns to reset, so minimum width
-XMRN OUTN CLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMRXP XP CLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMRXN XN CLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* reset to ground while the clock is low
+XMRP OUTP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRN OUTN CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRXP XP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRXN XN CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * output inverters
 * The latch must not load OUTP and OUTN directly. Its input capacitance depends on the
 * stored decision and would favour a repeat of the last one.
-XMBP1 SETP OUTP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMBN1 SETP OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMBP2 SETN OUTN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMBN2 SETN OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMBP1 SETB OUTN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBN1 SETB OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMBP2 RSTB OUTP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBN2 RSTB OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* NOR latch
-XMLP1 LATP SETN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair, drives one sg13g2_buf_2
-XMLP2 DEC DECB LATP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMLN1 DEC SETN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMLN2 DEC DECB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMLP3 LATN SETP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMLP4 DECB DEC LATN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMLN3 DECB SETP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMLN4 DECB DEC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* NAND latch
+* The outputs rest low, so the inverters hold both set inputs high through reset.
+XMLP1 DEC SETB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMLP2 DEC DECB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMLN1 DEC SETB LATP VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series pair, drives one sg13g2_buf_2
+XMLN2 LATP DECB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMLP3 DECB RSTB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMLP4 DECB DEC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMLN3 DECB RSTB LATN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMLN4 LATN DEC VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * wire loads
 XCWOUTP OUTP VSS cparasitic c=1f

@@ -741,14 +741,14 @@ def decision_point(time, waves, high):
                              "and comparator_search.log")
         first = changes[0]
         thresholds.append((values[first] + values[first + 1]) / 2)
-    # turn time, from the clock edge to where the winning output turns back up
-    upper = np.maximum(waves["v(xcmp.outp)"], waves["v(xcmp.outn)"])
+    # turn time, from the clock edge to where the losing output turns back down
+    lower = np.minimum(waves["v(xcmp.outp)"], waves["v(xcmp.outn)"])
     spans = []
     for edge, end in zip(rising, falling):
         inside = (time > edge) & (time < end)
-        if np.count_nonzero(inside) < 3 or upper[inside].min() > 0.9 * high:
-            raise BlockError("the comparator outputs did not fall in a cycle, see comparator.log")
-        spans.append(time[inside][np.argmin(upper[inside])] - edge)
+        if np.count_nonzero(inside) < 3 or lower[inside].max() < 0.1 * high:
+            raise BlockError("the comparator outputs did not rise in a cycle, see comparator.log")
+        spans.append(time[inside][np.argmax(lower[inside])] - edge)
     return -float(np.mean(thresholds)), float(thresholds[1] - thresholds[0]), float(np.median(spans))
 
 
@@ -770,10 +770,10 @@ def comparator_offset(env, folder):
 
 INTEGRATION_INPUT = 0.2e-3
 BIAS_POINTS = 17
-# PSP thresholds of XMPP and XMPN, read inside the kit's subcircuit
-PMOS_THRESHOLDS = ["@n.xcmp.xmpp.nsg13_lv_pmos[vth]", "@n.xcmp.xmpn.nsg13_lv_pmos[vth]"]
+# PSP thresholds of XMNP and XMNN, the cross-coupled pair at ground, read inside the kit's subcircuit
+LATCH_THRESHOLDS = ["@n.xcmp.xmnp.nsg13_lv_nmos[vth]", "@n.xcmp.xmnn.nsg13_lv_nmos[vth]"]
 INTEGRATION_WAVES = ["v(clk)", "v(vdda)", "v(cmpn)", "v(xcmp.tail)", "v(xcmp.xp)", "v(xcmp.outp)",
-                     "v(xcmp.outn)"] + PMOS_THRESHOLDS
+                     "v(xcmp.outn)"] + LATCH_THRESHOLDS
 
 
 def integration_deck(env):
@@ -815,10 +815,10 @@ wrdata comparator_integration.txt {waves}
 def integration_window(time, waves, high):
     """Start and end (s) of the integration phase that follows the last rising clock edge.
 
-    It starts at the clock edge and ends when the outputs have fallen far enough for
-    either cross-coupled PMOS to turn on (supply less output at its own threshold). Up to
-    then the cross-coupled NMOS only pass the input pair's current on to the outputs, and
-    from then on the latch regenerates.
+    It starts at the clock edge and ends when the outputs have risen far enough for
+    either cross-coupled NMOS to turn on (output at its own threshold). Up to then the
+    cross-coupled PMOS only pass the input pair's current on to the outputs, and from
+    then on the latch regenerates.
     """
     rising = measure.crossings(time, waves["v(clk)"], high / 2, rising=True)
     if len(rising) == 0:
@@ -828,14 +828,13 @@ def integration_window(time, waves, high):
     falling = falling[falling > edge]
     stop = falling[0] if len(falling) else time[-1]
 
-    supply = waves["v(vdda)"]
-    drive = np.maximum(supply - waves["v(xcmp.outn)"] - np.abs(waves[PMOS_THRESHOLDS[0]]),
-                       supply - waves["v(xcmp.outp)"] - np.abs(waves[PMOS_THRESHOLDS[1]]))
+    drive = np.maximum(waves["v(xcmp.outn)"] - np.abs(waves[LATCH_THRESHOLDS[0]]),
+                       waves["v(xcmp.outp)"] - np.abs(waves[LATCH_THRESHOLDS[1]]))
     if np.interp(edge, time, drive) >= 0:
         raise BlockError("the comparator outputs were not reset at the clock edge, see comparator_integration.log")
     inside = np.nonzero((time > edge) & (time < stop) & (drive >= 0))[0]
     if len(inside) == 0:
-        raise BlockError("the cross-coupled PMOS never turned on before the clock fell, "
+        raise BlockError("the cross-coupled NMOS never turned on before the clock fell, "
                          "see comparator_integration.log")
     after = inside[0]
     if np.count_nonzero((time > edge) & (time < time[after])) < 3:
@@ -859,7 +858,7 @@ def input_device(env):
 
 
 def drain_noise_deck(env, device, points):
-    """.noise of the input device's drain current at each bias point (gate, drain, source)."""
+    """.noise of the input device's drain current at each bias point (gate, drain, source, bulk)."""
     cell, options = device
     size = " ".join(f"{name}={value}" for name, value in options.items())
     lines = ["nilshape comparator input device drain noise along the integration phase",
@@ -869,17 +868,19 @@ def drain_noise_deck(env, device, points):
              "VGATE GATE 0 DC 0 AC 1",
              "VDRAIN HELD 0 DC 0",
              "VSOURCE SOURCE 0 DC 0",
+             "VBULK BULK 0 DC 0",
              "VSENSE HELD DRAIN 0",
              "HSENSE SENSE 0 VSENSE 1",
-             f"XDUT DRAIN GATE SOURCE 0 {cell} {size}",
+             f"XDUT DRAIN GATE SOURCE BULK {cell} {size}",
              "",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames"]
-    for index, (gate, drain, source) in enumerate(points):
+    for index, (gate, drain, source, bulk) in enumerate(points):
         lines += [f"alter vgate dc={gate:.6e}",
                   f"alter vdrain dc={drain:.6e}",
                   f"alter vsource dc={source:.6e}",
+                  f"alter vbulk dc={bulk:.6e}",
                   "noise v(sense) vgate dec 10 1k 1g",
                   f"setplot noise{2 * index + 1}",
                   f"wrdata comparator_drain_noise{index}.txt inoise_spectrum onoise_spectrum"]
@@ -922,7 +923,7 @@ def comparator_noise(env, folder):
     start, end = integration_window(time, waves, float(env["SIGNOFF_VDDD"]))
 
     times = np.linspace(start, end, BIAS_POINTS)
-    terminals = ("v(cmpn)", "v(xcmp.xp)", "v(xcmp.tail)")
+    terminals = ("v(cmpn)", "v(xcmp.xp)", "v(xcmp.tail)", "v(vdda)")
     points = list(zip(*(np.interp(times, time, waves[name]) for name in terminals)))
     simulate(folder, "comparator_drain_noise", drain_noise_deck(env, input_device(env), points))
     if re.search(r"using klu", (folder / "comparator_drain_noise.log").read_text(), re.I):

@@ -88,8 +88,8 @@ class Integration(unittest.TestCase):
 
 
 def integration_waves(edge=20e-9, high=1.2, rates=(2.0e9, 1.5e9), thresholds=(0.45, 0.30), inverted=False):
-    """Clock and outputs of one decision. OUTN falls at rates[0] (V/s) and OUTP at rates[1]
-    from the clock edge, and XMPP and XMPN turn on at thresholds[0] and thresholds[1]."""
+    """Clock and outputs of one decision. OUTN rises at rates[0] (V/s) and OUTP at rates[1]
+    from the clock edge, and XMNP and XMNN turn on at thresholds[0] and thresholds[1]."""
     step = 5e-12
     time = np.arange(0.0, 40e-9, step)
     clock = np.interp(time, [0, edge - 25e-12, edge + 25e-12, 35e-9, 35.05e-9, 40e-9],
@@ -99,16 +99,16 @@ def integration_waves(edge=20e-9, high=1.2, rates=(2.0e9, 1.5e9), thresholds=(0.
     after = np.maximum(time - edge, 0.0)
     waves = {"v(clk)": clock,
              "v(vdda)": np.full_like(time, high),
-             "v(xcmp.outn)": np.maximum(high - rates[0] * after, 0.0),
-             "v(xcmp.outp)": np.maximum(high - rates[1] * after, 0.0),
-             blocks.PMOS_THRESHOLDS[0]: np.full_like(time, thresholds[0]),
-             blocks.PMOS_THRESHOLDS[1]: np.full_like(time, thresholds[1])}
+             "v(xcmp.outn)": np.minimum(rates[0] * after, high),
+             "v(xcmp.outp)": np.minimum(rates[1] * after, high),
+             blocks.LATCH_THRESHOLDS[0]: np.full_like(time, thresholds[0]),
+             blocks.LATCH_THRESHOLDS[1]: np.full_like(time, thresholds[1])}
     return time, waves
 
 
 class Window(unittest.TestCase):
     def test_known_window_whichever_side_turns_on_first(self):
-        # XMPN (gate OUTP) turns on after 0.30 / 1.5 = 0.200 ns, XMPP after 0.45 / 2.0 = 0.225 ns
+        # XMNN (gate OUTP) turns on after 0.30 / 1.5 = 0.200 ns, XMNP after 0.45 / 2.0 = 0.225 ns
         for rates, thresholds in (((2.0e9, 1.5e9), (0.45, 0.30)), ((1.5e9, 2.0e9), (0.30, 0.45))):
             time, waves = integration_waves(rates=rates, thresholds=thresholds)
             start, end = blocks.integration_window(time, waves, 1.2)
@@ -135,9 +135,9 @@ class Window(unittest.TestCase):
     def test_no_edge_or_no_turn_on_fails(self):
         time, waves = integration_waves()
         cases = {"no clock": {"v(clk)": np.zeros_like(time)},
-                 "outputs stay up": {"v(xcmp.outn)": np.full_like(time, 1.2),
-                                     "v(xcmp.outp)": np.full_like(time, 1.2)},
-                 "outputs down at the edge": {"v(xcmp.outn)": np.full_like(time, 0.2)}}
+                 "outputs stay down": {"v(xcmp.outn)": np.zeros_like(time),
+                                       "v(xcmp.outp)": np.zeros_like(time)},
+                 "outputs up at the edge": {"v(xcmp.outn)": np.full_like(time, 1.0)}}
         for name, changes in cases.items():
             with self.assertRaises(blocks.BlockError, msg=name):
                 blocks.integration_window(time, {**waves, **changes}, 1.2)
@@ -193,8 +193,8 @@ class InputDevice(unittest.TestCase):
     def test_size_from_the_cell(self):
         env = {"SIGNOFF_NETLIST": str(ROOT / "cells" / "comparator.spice")}
         cell, options = blocks.input_device(env)
-        self.assertEqual(cell, "sg13_lv_nmos")
-        self.assertEqual((options["w"], options["l"]), ("1.2u", "0.5u"))
+        self.assertEqual(cell, "sg13_lv_pmos")
+        self.assertEqual((options["w"], options["l"], options["ng"]), ("4u", "0.5u", "2"))
 
     def test_moved_or_missing_device_fails(self):
         text = (ROOT / "cells" / "comparator.spice").read_text()

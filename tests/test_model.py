@@ -295,7 +295,7 @@ def comparator_waves(threshold, hysteresis=0.0, turn_time=0.4e-9, high=1.2):
     """Clock, decision and outputs of a comparator with a known threshold on the ramp run.
 
     The threshold is that of cmpp - cmpn on the rising ramp, moved by hysteresis on the
-    falling one, and the winning output turns back up turn_time after each clock edge.
+    falling one, and the losing output turns back down turn_time after each clock edge.
     """
     period, step = 31.25e-9, 0.05e-9
     cycles = 2 * blocks.OFFSET_CYCLES + 2
@@ -306,19 +306,19 @@ def comparator_waves(threshold, hysteresis=0.0, turn_time=0.4e-9, high=1.2):
     span = 6e-3
     ramp = np.interp(time, [0, period, turn, cycles * period], [-span, -span, span, -span])
     decision = np.zeros_like(time)
-    upper = np.full_like(time, high)
+    lower = np.zeros_like(time)
     edges = np.arange(period / 2, cycles * period, period)
     for number, edge in enumerate(edges):
         value = float(np.interp(edge, time, ramp))
         level = threshold + (hysteresis if edge > turn else 0.0)
         after = time >= edge
         decision[after] = high if value < level else 0.0
-        falling = (time >= edge) & (time < edge + turn_time)
-        upper[falling] = high - (time[falling] - edge) / turn_time * 0.6 * high
-        rising = (time >= edge + turn_time) & (time < edge + period / 2)
-        upper[rising] = np.minimum(high, 0.4 * high + (time[rising] - edge - turn_time) / 1e-9 * high)
+        rising = (time >= edge) & (time < edge + turn_time)
+        lower[rising] = (time[rising] - edge) / turn_time * 0.4 * high
+        falling = (time >= edge + turn_time) & (time < edge + period / 2)
+        lower[falling] = np.maximum(0.0, 0.4 * high - (time[falling] - edge - turn_time) / 1e-9 * high)
     waves = {"v(clk)": clock, "v(deca)": decision, "v(cmpp)": ramp / 2, "v(cmpn)": -ramp / 2,
-             "v(xcmp.outp)": upper, "v(xcmp.outn)": np.zeros_like(time)}
+             "v(xcmp.outp)": lower, "v(xcmp.outn)": np.full_like(time, high)}
     return time, waves
 
 
@@ -342,10 +342,10 @@ class Comparator(unittest.TestCase):
         with self.assertRaises(blocks.BlockError):
             blocks.decision_point(time, waves, 1.2)
 
-    def test_outputs_that_never_fall_fail(self):
+    def test_outputs_that_never_rise_fail(self):
         time, waves = comparator_waves(0.0)
-        waves["v(xcmp.outp)"] = np.full_like(time, 1.2)
-        waves["v(xcmp.outn)"] = np.full_like(time, 1.2)
+        waves["v(xcmp.outp)"] = np.zeros_like(time)
+        waves["v(xcmp.outn)"] = np.zeros_like(time)
         with self.assertRaises(blocks.BlockError):
             blocks.decision_point(time, waves, 1.2)
 
