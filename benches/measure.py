@@ -53,6 +53,25 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def longest_above(time, value, level):
+    """Longest stretch (s) in which value stays above level, with its edges interpolated.
+
+    A stretch still above level at either end of the run counts from or to that end.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if len(time) < 2 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise MeasureError("longest_above needs a waveform of two or more finite points")
+    starts = crossings(time, value, level, rising=True)
+    ends = crossings(time, value, level, rising=False)
+    if value[0] > level:
+        starts = np.concatenate(([time[0]], starts))
+    if value[-1] > level:
+        ends = np.concatenate((ends, [time[-1]]))
+    if len(starts) != len(ends):
+        raise MeasureError("unpaired crossings in longest_above")
+    return float(np.max(ends - starts)) if len(starts) else 0.0
+
+
 def read_codes(time, valid, bits, high):
     """Output codes, one for each pulse of valid; bits are listed MSB first.
 

@@ -84,6 +84,7 @@ def report(params, extras, figures, beyond_linear, cpu):
         ("amp_swing_high_mv", max(params.amp_swing_output) * 1e3, "amp_swing_output"),
         ("side_low_v", params.side_low, "side_low"),
         ("side_high_v", params.side_high, "side_high"),
+        ("side_above_supply_mv", extras["side_above_supply"] * 1e3, "side_high"),
         ("a1", params.a1, "a1"),
         ("a2", params.a2, "a2"),
         ("k", params.k, "k"),

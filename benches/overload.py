@@ -208,6 +208,11 @@ def report(env, time, waves, cpu_seconds, params):
     print(f"x2_peak_mv = {np.max(np.abs(x2[:-1])) * 1e3:.1f}")
     print(f"comparator_side_low = {np.min(sides):.3f}")
     print(f"comparator_side_high = {np.max(sides):.3f}")
+    # how far and how long the comparator's input gates sit above the supply
+    supply = float(env["SIGNOFF_VDD"])
+    highest = np.maximum(waves["cmpp"], waves["cmpn"])
+    print(f"comparator_above_supply_mv = {max(np.max(sides) - supply, 0.0) * 1e3:.1f}")
+    print(f"comparator_above_supply_ns = {measure.longest_above(time, highest, supply) * 1e9:.1f}")
     print(f"cpu_seconds = {cpu_seconds:.1f}")
 
 

@@ -563,7 +563,6 @@ def amp_swing(env, folder, gain):
 SIDE_FRAMES = 8
 SIDE_CRES = 0.9
 SIDE_MOVE = 0.64
-SIDE_SETTLED = 0.02
 
 
 def side_deck(env):
@@ -640,24 +639,33 @@ meas tran top_high find v(topn) at={end:.5e}
 """
 
 
-def side_levels(values):
+def side_levels(values, supply):
     """The comparator-side limits from the side run's readings.
 
-    Each node must have been pushed past its level and pulled back by more than
-    SIDE_SETTLED, or the run never reached the limit.
+    The level of each node one period after the start move is the limit, however far the
+    off switches have pulled it back by then: at ff, 1.32 V and -40 C they hardly pull at
+    all. The move must have driven each node past its rail, or the run never reached the
+    range that the limit stands for.
     """
     low, high = values["side_low"], values["side_high"]
-    if not values["pushed_low"] < low - SIDE_SETTLED or not values["pushed_high"] > high + SIDE_SETTLED:
-        raise BlockError(f"the comparator side was not held at a limit (low {values['pushed_low']:.3f} to "
-                         f"{low:.3f} V, high {values['pushed_high']:.3f} to {high:.3f} V), see side.log")
+    if not values["pushed_low"] < 0 or not values["pushed_high"] > supply:
+        raise BlockError(f"the start move did not drive the comparator side past a rail (low "
+                         f"{values['pushed_low']:.3f} V, high {values['pushed_high']:.3f} V against "
+                         f"0 and {supply:.3f} V), see side.log")
+    if not values["pushed_low"] <= low or not values["pushed_high"] >= high:
+        raise BlockError("a comparator-side node was read beyond its own extreme, see side.log")
     if not values["top_low"] > low or not values["top_high"] < high:
         raise BlockError("a comparator-side node ended beyond its own top plate, see side.log")
     return low, high
 
 
 def side_limits(env, folder):
+    """The comparator-side limits, and how far the high node rose above the supply (V)."""
     names = ["pushed_low", "pushed_high", "side_low", "side_high", "top_low", "top_high"]
-    return side_levels(printed(simulate(folder, "side", side_deck(env)), names))
+    values = printed(simulate(folder, "side", side_deck(env)), names)
+    supply = float(env["SIGNOFF_VDD"])
+    low, high = side_levels(values, supply)
+    return low, high, values["pushed_high"] - supply
 
 
 # comparator
@@ -971,7 +979,7 @@ def parameters(env, folder, static_table=None):
     k = divider(env, folder)
     gain, amp_offset = amp_gain(env, folder)
     swing_residue, swing_output, linear_low, linear_high = amp_swing(env, folder, gain)
-    side_low, side_high = side_limits(env, folder)
+    side_low, side_high, side_above_supply = side_limits(env, folder)
     frequency, density = amp_noise(env, folder)
     offset, hysteresis, turn = comparator_offset(env, folder)
     sigma, integration = comparator_noise(env, folder)
@@ -1015,7 +1023,7 @@ def parameters(env, folder, static_table=None):
         "static_input": f"{table.name}, {corner}", "static_error": f"{table.name}, {corner}",
     }
     params = loop.Parameters(**values, sources=sources)
-    extras = {"comparator_hysteresis": hysteresis, "comparator_turn": turn}
+    extras = {"comparator_hysteresis": hysteresis, "comparator_turn": turn, "side_above_supply": side_above_supply}
     extras.update({f"comparator_{name}": value for name, value in integration.items()})
     extras["sources"] = {
         "comparator_window": f"comparator_integration.log, {where}",

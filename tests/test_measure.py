@@ -140,6 +140,33 @@ class RmsDifference(unittest.TestCase):
             measure.rms_difference([1, float("nan")], [1, 2])
 
 
+class LongestAbove(unittest.TestCase):
+    def test_known_stretches_in_either_order(self):
+        # 10 ns and 30 ns above 1.2 V, in either order
+        time = np.linspace(0, 100e-9, 10001)
+        for short, long in (((20e-9, 30e-9), (50e-9, 80e-9)), ((70e-9, 80e-9), (10e-9, 40e-9))):
+            value = np.where(((time > short[0]) & (time < short[1])) | ((time > long[0]) & (time < long[1])),
+                             1.5, 1.0)
+            self.assertAlmostEqual(measure.longest_above(time, value, 1.2) / 30e-9, 1.0, places=2)
+
+    def test_edges_are_interpolated(self):
+        time = np.array([0.0, 10e-9, 20e-9, 30e-9])
+        value = np.array([1.0, 1.4, 1.4, 1.0])
+        # crosses 1.2 V halfway up and halfway down: 20 ns
+        self.assertAlmostEqual(measure.longest_above(time, value, 1.2), 20e-9, delta=1e-15)
+
+    def test_stretch_at_the_ends_counts(self):
+        time = np.linspace(0, 10e-9, 11)
+        self.assertAlmostEqual(measure.longest_above(time, np.full_like(time, 2.0), 1.2), 10e-9)
+        self.assertEqual(measure.longest_above(time, np.zeros_like(time), 1.2), 0.0)
+
+    def test_garbled_waveform_fails(self):
+        time = np.linspace(0, 1e-9, 5)
+        for value in (np.array([0.0, np.nan, 0.0, 0.0, 0.0]), np.zeros(3)):
+            with self.assertRaises(measure.MeasureError):
+                measure.longest_above(time, value, 1.2)
+
+
 class Power(unittest.TestCase):
     def test_constant(self):
         time = np.linspace(0, 1e-6, 1001)

@@ -78,16 +78,27 @@ class SideRun(unittest.TestCase):
               "top_low": -0.130, "top_high": 1.136}
 
     def test_levels_of_a_known_run(self):
-        self.assertEqual(blocks.side_levels(self.VALUES), (-0.252, 1.474))
+        self.assertEqual(blocks.side_levels(self.VALUES, 1.2), (-0.252, 1.474))
 
-    def test_node_never_pushed_past_its_level_fails(self):
-        for name, value in (("pushed_low", -0.26), ("pushed_high", 1.48)):
+    def test_levels_where_the_switches_hardly_pull_back(self):
+        # ff, 1.32 V, -40 C: each node stays within 16 mV of its extreme for the period
+        values = {"pushed_low": -0.572, "pushed_high": 1.581, "side_low": -0.241, "side_high": 1.565,
+                  "top_low": -0.130, "top_high": 1.136}
+        self.assertEqual(blocks.side_levels(values, 1.32), (-0.241, 1.565))
+
+    def test_node_never_past_its_rail_fails(self):
+        for name, value in (("pushed_low", 0.02), ("pushed_high", 1.19)):
             with self.assertRaises(blocks.BlockError, msg=name):
-                blocks.side_levels(dict(self.VALUES, **{name: value}))
+                blocks.side_levels(dict(self.VALUES, **{name: value}), 1.2)
+
+    def test_level_beyond_its_extreme_fails(self):
+        for name, value in (("side_low", -0.6), ("side_high", 1.6)):
+            with self.assertRaises(blocks.BlockError, msg=name):
+                blocks.side_levels(dict(self.VALUES, **{name: value}), 1.2)
 
     def test_node_beyond_its_top_plate_fails(self):
         with self.assertRaises(blocks.BlockError):
-            blocks.side_levels(dict(self.VALUES, top_low=-0.3))
+            blocks.side_levels(dict(self.VALUES, top_low=-0.3), 1.2)
 
     def test_missing_or_garbled_reading_fails(self):
         text = "\n".join(f"{name} = {value}" for name, value in self.VALUES.items() if name != "side_high")
