@@ -1,6 +1,7 @@
 """Block benches at the crossed corners and under mismatch, written to doc/crossed_corners.md."""
 
 import argparse
+import copy
 import pathlib
 import resource
 import subprocess
@@ -41,7 +42,15 @@ FIGURES = {
 BENCHES = list(FIGURES)
 
 # rows of signoff/nilshape.toml that each bench serves
-ROWS = {"amp_gain": ["amp_gain"], "amp_cm_loop": ["amp_cm_phase_margin"], "bias_startup": ["bias_startup"]}
+ROWS = {"amp_gain": ["amp_gain"], "amp_cm_loop": ["amp_cm_phase_margin"], "bias_startup": ["bias_startup"],
+        "adc": ["ramp_error", "model_agreement"]}
+
+# the whole converter at the fast cold and slow hot crossings, where the loop gain is highest
+# and lowest
+ADC_CORNERS = ["ff_cold", "ss_hot"]
+ADC_FIGURES = [("ramp_error", "LSB", 1, True), ("mean_error", "LSB", 1, None), ("model_rms_error", "LSB", 1, True),
+               ("model_one_step_error", "LSB", 1, True), ("loop_gain", "", 1, None), ("analog_power", "uW", 1, None),
+               ("cpu_seconds", "s", 1, None)]
 
 # design targets with no row of their own
 COMPARATOR_DELAY_NS = 12
@@ -172,6 +181,23 @@ def corner_section(calls):
     return lines
 
 
+def converter_section(call):
+    lines = ["## Whole converter at two crossings", "",
+             "The adc bench (reset, then the 8 LSB ramp over 20 conversions on transistors, and the model on the "
+             "same ramp from its own block runs) at the crossings with the highest and the lowest loop gain.", "",
+             "| Figure | Unit | " + " | ".join(ADC_CORNERS) + " |", "|---|---|" + "---|" * len(ADC_CORNERS)]
+    views = {corner: copy.copy(call) for corner in ADC_CORNERS}
+    for corner, view in views.items():
+        view.corner = corner
+    for name, unit, scale, higher_is_worse in ADC_FIGURES:
+        cells = [plain_figure(views[corner], "adc", name, scale, higher_is_worse)[0] for corner in ADC_CORNERS]
+        lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
+    lines.append("")
+    lines.append("signoff judges each row over both crossings in one run: "
+                 + ", ".join(f"{row} {row_verdict(call, row)}" for row in ROWS["adc"]) + ".")
+    return lines + [""]
+
+
 def mismatch_section(sampled):
     lines = ["## Mismatch", "",
              "The amplifier gain is sampled at ss_hot and ff_cold, and every sample must hold the row "
@@ -213,7 +239,7 @@ def netlists(calls):
     return "; ".join(kinds) or "not stated by signoff sim"
 
 
-def document(calls, sampled, state):
+def document(calls, sampled, converter, state):
     corner_rows = [f"| {name} | {process} | {passives} | {vdd} | {temp} |" for name, process, passives, vdd, temp in CROSSINGS]
     lines = [
         "# Crossed corners",
@@ -243,6 +269,7 @@ def document(calls, sampled, state):
         "",
     ]
     lines += corner_section(calls)
+    lines += converter_section(converter)
     mismatch, broken = mismatch_section(sampled)
     lines += mismatch
     return "\n".join(lines) + "\n", broken
@@ -264,11 +291,12 @@ def main():
         figures.record_state(ROOT / OUT, ROOT)
     state = figures.recorded_state(ROOT / OUT)
 
+    converter = call(["adc"], ",".join(ADC_CORNERS), 0, OUT / "adc")
     calls = {corner: call(BENCHES, corner, 0, OUT / corner) for corner in CORNERS}
     sampled = {(bench, name, corner, row): call([bench], corner, SAMPLES, OUT / f"mismatch_{bench}_{corner}")
                for bench, name, corners, row in MISMATCH for corner in corners}
 
-    text, broken = document(calls, sampled, state)
+    text, broken = document(calls, sampled, converter, state)
     DOC.write_text(text)
     print(f"crossed: wrote {DOC.relative_to(ROOT)}")
 
