@@ -9,10 +9,13 @@ import time
 
 import numpy as np
 
-from model import blocks, dac, loop, noise, spectrum, static
+from model import blocks, dac, loop, noise, recovery, spectrum, static
 
 DRAWS = 50
 BASE_SEED = 20261219
+# The row comparator_offset_spread holds the comparator's offset to a sigma of 3 mV, so the
+# ramp from rest and after an overload is judged with the offset at 3.5 times that.
+OFFSET_BOUND = 3.5 * 3.0e-3
 
 
 def seeds(env):
@@ -61,6 +64,14 @@ def report(params, extras, figures, beyond_linear, cpu):
     print(f"amp_beyond_linear = {beyond_linear:.3f}")
     # front-end static error left after a best-fit line, from the table the model reads
     print(f"static_residual = {static.line_residual(params.static_input, params.static_error):.4f}")
+    # the ramp from rest and after an overload with the comparator offset at either bound
+    offsets = (OFFSET_BOUND, -OFFSET_BOUND)
+    start, start_offset = recovery.worst(recovery.start_error, params, offsets)
+    overload, overload_offset = max(recovery.worst(recovery.overload_error, params, offsets, sign) for sign in (1, -1))
+    print(f"offset_start_error = {start:.3f}")
+    print(f"offset_start_at_mv = {start_offset * 1e3:.2f}")
+    print(f"offset_overload_error = {overload:.3f}")
+    print(f"offset_overload_at_mv = {overload_offset * 1e3:.2f}")
 
     # parameters and the runs that gave them
     source = {**params.sources, **extras["sources"]}
