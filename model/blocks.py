@@ -778,15 +778,37 @@ def comparator_offset(env, folder):
 
 INTEGRATION_INPUT = 0.2e-3
 BIAS_POINTS = 17
-# PSP thresholds of XMNP and XMNN, the cross-coupled pair at ground, read inside the kit's subcircuit
-LATCH_THRESHOLDS = ["@n.xcmp.xmnp.nsg13_lv_nmos[vth]", "@n.xcmp.xmnn.nsg13_lv_nmos[vth]"]
+# PSP thresholds of XMNP and XMNN, the cross-coupled pair at ground, under these names once read
+LATCH_THRESHOLDS = ["vth(xmnp)", "vth(xmnn)"]
 INTEGRATION_WAVES = ["v(clk)", "v(vdda)", "v(cmpn)", "v(xcmp.tail)", "v(xcmp.xp)", "v(xcmp.outp)",
-                     "v(xcmp.outn)"] + LATCH_THRESHOLDS
+                     "v(xcmp.outn)"]
 
 
-def integration_deck(env):
+def comparator_instance(text, model, gate, ends):
+    """Name of a comparator device of model with its gate on gate and its drain and source on
+    the two nets of ends, either way round. An extraction renames the devices and may split
+    them into fingers, which all have the same threshold."""
+    found = [name for name, nodes, cell, _ in subcircuit(text, "comparator")
+             if cell == model and len(nodes) == 4 and nodes[1] == gate and {nodes[0], nodes[2]} == set(ends)]
+    if not found:
+        raise BlockError(f"the comparator has no {model} with its gate on {gate} between {' and '.join(ends)}")
+    return found[0]
+
+
+def latch_vectors(env):
+    """The threshold vectors of XMNP and XMNN inside the kit's subcircuit, by their nets."""
+    try:
+        text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read the netlist: {error}") from error
+    names = [comparator_instance(text, "sg13_lv_nmos", gate, (drain, "VSS"))
+             for gate, drain in (("OUTN", "OUTP"), ("OUTP", "OUTN"))]
+    return [f"@n.xcmp.{name.lower()}.nsg13_lv_nmos[vth]" for name in names]
+
+
+def integration_deck(env, thresholds):
     vdd, vddd, vcm = (float(env[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_VCM"))
-    waves = " ".join(INTEGRATION_WAVES)
+    waves = " ".join(INTEGRATION_WAVES + thresholds)
     return f"""nilshape comparator integration phase at 0.2 mV
 {header(env, cells=True)}
 VSUPA SUPA 0 {vdd}
@@ -852,10 +874,11 @@ def integration_window(time, waves, high):
     return float(edge), float(end)
 
 
-def input_device(env):
-    """Cell and size of XMIP, the input device whose gate is INP and drain XP."""
+def input_device(path=ROOT / "cells" / "comparator.spice"):
+    """Cell and size of XMIP, the input device whose gate is INP and drain XP, from the
+    schematic, since an extraction renames it and splits it into fingers."""
     try:
-        text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+        text = pathlib.Path(path).read_text()
     except OSError as error:
         raise BlockError(f"cannot read the netlist: {error}") from error
     found = [item for item in subcircuit(text, "comparator") if item[0] == "XMIP"]
@@ -923,17 +946,19 @@ def comparator_noise(env, folder):
     """Input-referred noise (V rms) of one decision from the input pair over its
     integration phase, and the figures it rests on."""
     folder = pathlib.Path(folder)
-    simulate(folder, "comparator_integration", integration_deck(env))
+    thresholds = latch_vectors(env)
+    simulate(folder, "comparator_integration", integration_deck(env, thresholds))
     try:
-        time, waves = measure.read_wrdata(folder / "comparator_integration.txt", INTEGRATION_WAVES)
+        time, waves = measure.read_wrdata(folder / "comparator_integration.txt", INTEGRATION_WAVES + thresholds)
     except measure.MeasureError as error:
         raise BlockError(str(error)) from error
+    waves.update({key: waves.pop(vector) for key, vector in zip(LATCH_THRESHOLDS, thresholds)})
     start, end = integration_window(time, waves, float(env["SIGNOFF_VDDD"]))
 
     times = np.linspace(start, end, BIAS_POINTS)
     terminals = ("v(cmpn)", "v(xcmp.xp)", "v(xcmp.tail)", "v(vdda)")
     points = list(zip(*(np.interp(times, time, waves[name]) for name in terminals)))
-    simulate(folder, "comparator_drain_noise", drain_noise_deck(env, input_device(env), points))
+    simulate(folder, "comparator_drain_noise", drain_noise_deck(env, input_device(), points))
     if re.search(r"using klu", (folder / "comparator_drain_noise.log").read_text(), re.I):
         raise BlockError("the drain noise ran on KLU, which breaks .noise, see comparator_drain_noise.log")
     frequency, density, transconductance = read_drain_noise(folder, BIAS_POINTS)

@@ -191,8 +191,7 @@ class DrainNoise(unittest.TestCase):
 
 class InputDevice(unittest.TestCase):
     def test_size_from_the_cell(self):
-        env = {"SIGNOFF_NETLIST": str(ROOT / "cells" / "comparator.spice")}
-        cell, options = blocks.input_device(env)
+        cell, options = blocks.input_device()
         self.assertEqual(cell, "sg13_lv_pmos")
         self.assertEqual((options["w"], options["l"], options["ng"]), ("4u", "0.5u", "2"))
 
@@ -203,9 +202,39 @@ class InputDevice(unittest.TestCase):
                               ("swapped", text.replace("XMIP XP INP TAIL", "XMIP TAIL INP XP"))):
             (folder / "comparator.spice").write_text(changed)
             with self.assertRaises(blocks.BlockError, msg=name):
-                blocks.input_device({"SIGNOFF_NETLIST": str(folder / "comparator.spice")})
+                blocks.input_device(folder / "comparator.spice")
         with self.assertRaises(blocks.BlockError):
-            blocks.input_device({"SIGNOFF_NETLIST": str(folder / "nothing.spice")})
+            blocks.input_device(folder / "nothing.spice")
+
+
+# an extraction's naming: devices renumbered, drain and source either way round, fingers apart
+EXTRACTED = """.subckt comparator INP INN CLK DEC VDDA VSS
+X4 tail INP xp VDDA sg13_lv_pmos w=2u l=0.5u
+X17 outp outn VSS VSS sg13_lv_nmos w=2u l=0.8u
+X25 VSS outp outn VSS sg13_lv_nmos w=2u l=0.8u
+X19 outp clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends comparator
+"""
+
+
+class LatchDevices(unittest.TestCase):
+    def vectors(self, text):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        (folder / "netlist.spice").write_text(text)
+        return blocks.latch_vectors({"SIGNOFF_NETLIST": str(folder / "netlist.spice")})
+
+    def test_schematic_names(self):
+        text = (ROOT / "cells" / "comparator.spice").read_text()
+        self.assertEqual(self.vectors(text), ["@n.xcmp.xmnp.nsg13_lv_nmos[vth]", "@n.xcmp.xmnn.nsg13_lv_nmos[vth]"])
+
+    def test_extracted_names_by_their_nets(self):
+        self.assertEqual(self.vectors(EXTRACTED), ["@n.xcmp.x17.nsg13_lv_nmos[vth]", "@n.xcmp.x25.nsg13_lv_nmos[vth]"])
+
+    def test_missing_device_or_netlist_fails(self):
+        with self.assertRaises(blocks.BlockError):
+            self.vectors(EXTRACTED.replace("X25 VSS outp outn", "X25 VSS outp clkb"))
+        with self.assertRaises(blocks.BlockError):
+            blocks.latch_vectors({"SIGNOFF_NETLIST": "/nonexistent/netlist.spice"})
 
 
 if __name__ == "__main__":
