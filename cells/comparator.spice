@@ -11,20 +11,20 @@ XMCP CLKB CLK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 * A PMOS pair meets the offset budget at a third of the gate area of an NMOS one, which
 * keeps the comparator side of CINT2 light (doc/notes/comparator_offset_sizing.md).
 XMT TAIL CLKB VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMIP XP INP TAIL VDDA sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2 um2 for offset, wide and short for gm/I
-XMIN XN INN TAIL VDDA sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMIP XP INP TAIL VDDA sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 4 um2 for offset; width sets Cp
+XMIN XN INN TAIL VDDA sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * integration capacitance
-* 10 fF on each drain of the pair lengthens the integration, which sets the noise (0.74 mV
+* 10 fF on each drain of the pair lengthens the integration, which sets the noise (0.71 mV
 * rms at ff_hot against 1.4 mV without) and refers less of the latch's offset to the input.
 XCXP XP VSS cap_cmim w=2.55u l=2.55u
 XCXN XN VSS cap_cmim w=2.55u l=2.55u
 
 * cross-coupled pairs
-XMPP OUTP OUTN XP VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPN OUTN OUTP XN VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNP OUTP OUTN VSS VSS sg13_lv_nmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ latch offset: this pair set most of it at 1 x 0.3 um
-XMNN OUTN OUTP VSS VSS sg13_lv_nmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPP OUTP OUTN XP VDDA sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMPN OUTN OUTP XN VDDA sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMNP OUTP OUTN VSS VSS sg13_lv_nmos w=3u l=0.8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ latch offset: this pair set most of it at 1 x 0.3 um
+XMNN OUTN OUTP VSS VSS sg13_lv_nmos w=3u l=0.8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * reset to ground while the clock is low
 XMRP OUTP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

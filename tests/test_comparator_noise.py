@@ -193,7 +193,7 @@ class InputDevice(unittest.TestCase):
     def test_size_from_the_cell(self):
         cell, options = blocks.input_device()
         self.assertEqual(cell, "sg13_lv_pmos")
-        self.assertEqual((options["w"], options["l"], options["ng"]), ("4u", "0.5u", "2"))
+        self.assertEqual((options["w"], options["l"], options["ng"]), ("4u", "1u", "2"))
 
     def test_moved_or_missing_device_fails(self):
         text = (ROOT / "cells" / "comparator.spice").read_text()
