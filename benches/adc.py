@@ -230,8 +230,10 @@ def report(env, time, waves, cpu_seconds, params):
     first = np.interp(samples[:CONVERSIONS] - 0.5 * PERIOD, time, waves["iap"] - waves["ian"])
     second = np.interp(samples[:CONVERSIONS] - 2.5 * PERIOD, time,
                        (waves["cmpp"] - waves["topp"]) - (waves["cmpn"] - waves["topn"]))
-    free, _ = loop.convert(vin, params)
-    one_step = [loop.step(value, params, state)[0] for value, state in zip(vin, zip(first, second))]
+    slope = measure.sampled_slopes(time, waves["vinp"] - waves["vinn"], samples[:CONVERSIONS])
+    free, _ = loop.convert(vin, params, slope=slope)
+    one_step = [loop.step(value, params, state, rate)[0]
+                for value, state, rate in zip(vin, zip(first, second), slope)]
     for number in range(CONVERSIONS):
         print(f"conversion {number + 1:2d}: code {codes[number]:4d}, model {free[number]:4d}, "
               f"model one step {one_step[number]:4d}, ramp {expected[number]:8.2f}")

@@ -90,6 +90,20 @@ def sampled_inputs(time, difference, samples, lead=INPUT_LEAD):
     return np.interp(samples - lead, time, np.asarray(difference, dtype=float))
 
 
+# The slope is read over the last 1.5 cycles of track, after INT2 and the first kick of RESRST.
+SLOPE_SPAN = 46.875e-9
+
+
+def sampled_slopes(time, difference, samples, span=SLOPE_SPAN, lead=INPUT_LEAD):
+    """The differential input's rate of change (V/s) before each sampling edge, over span
+    seconds that end lead seconds before it."""
+    samples = np.asarray(samples, dtype=float)
+    if span <= 0:
+        raise MeasureError("the slope needs a span")
+    before = sampled_inputs(time, difference, samples - span, lead)
+    return (sampled_inputs(time, difference, samples, lead) - before) / span
+
+
 def ramp_error(codes, expected, first, last):
     """Largest |code - expected| over conversions first to last, counted from 1."""
     if len(codes) < last or len(expected) < last:

@@ -178,8 +178,9 @@ def report(env, time, waves, cpu_seconds, params):
     back = returned(ideal)
     held = held_frames(time, waves["lfrst"], samples, vddd)
 
-    with_rule, _ = loop.convert(vin, params)
-    without_rule, _ = loop.convert(vin, params, overload_rule=False)
+    slope = measure.sampled_slopes(time, waves["vinp"] - waves["vinn"], samples)
+    with_rule, _ = loop.convert(vin, params, slope=slope)
+    without_rule, _ = loop.convert(vin, params, overload_rule=False, slope=slope)
     for number in range(CONVERSIONS):
         print(f"conversion {number + 1:2d}: input {ideal[number]:8.2f}, code {codes[number]:4d}, "
               f"model {with_rule[number]:4d}, model without rule {without_rule[number]:4d}, "

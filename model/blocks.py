@@ -952,6 +952,129 @@ def integration_figures(times, frequency, density, transconductance, temperature
     return math.sqrt(variance), details
 
 
+# track phase
+
+# Differential levels over the -1 dBFS tone's range. Each side's switches see their own
+# level, VCM plus or minus half of it.
+TRACK_LEVELS = tuple(np.round(np.linspace(-0.891, 0.891, 17), 6).tolist())
+# Far below the track's own pole, so the phase gives the lag's low-frequency limit.
+TRACK_FREQUENCY = 100e3
+# .ac amplitude of each side's source
+TRACK_AMPLITUDE = 0.5
+# The charge must be carried by the DAC array alone.
+TRACK_CAPACITANCE_TOLERANCE = 0.03
+
+
+def track_circuit(env, source_p, source_n):
+    """Both DAC halves and the top-plate switches in track, each input from its source behind
+    50 ohm as on the bench, with the current into each top plate sensed by VTOPP and VTOPN."""
+    vdd, vddd, vref, vcm = (float(env[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_VREF",
+                                                          "SIGNOFF_VCM"))
+    moves = " ".join(["LOW"] * 21)
+    return f"""{header(env)}
+VSUPA VDDA 0 {vdd}
+VSUPREF VREF 0 {vref}
+VSUPCM VCM 0 {vcm}
+VTRACK TRACK 0 {vddd}
+VTOPRST TOPRST 0 {vddd}
+VLOW LOW 0 0
+
+* During track every UP and DN is low. The top-plate switches' current into each top plate
+* is sensed, because that is the charge the plate keeps at the sampling edge.
+VSRCP SRCP 0 {source_p}
+VSRCN SRCN 0 {source_n}
+RSRCP SRCP VINP 50
+RSRCN SRCN VINN 50
+XDACP TOPP VINP VREF TRACK {moves} VDDA 0 cdac
+XDACN TOPN VINN VREF TRACK {moves} VDDA 0 cdac
+VTOPP SWITCHP TOPP 0
+VTOPN SWITCHN TOPN 0
+XTOP SWITCHP SWITCHN VCM TOPRST VDDA 0 topsw"""
+
+
+def track_deck(env, levels=TRACK_LEVELS, frequency=TRACK_FREQUENCY):
+    """An operating point and one .ac point of the track circuit at each differential level."""
+    vcm = float(env["SIGNOFF_VCM"])
+    steps = []
+    for index, level in enumerate(levels):
+        steps += [f"alter vsrcp dc={vcm + level / 2:.6f}",
+                  f"alter vsrcn dc={vcm - level / 2:.6f}",
+                  f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+                  "let preal = real(i(vtopp))",
+                  "let pimag = imag(i(vtopp))",
+                  "let nreal = real(i(vtopn))",
+                  "let nimag = imag(i(vtopn))",
+                  f'echo "track {index} {level:.6f} $&preal $&pimag $&nreal $&nimag"']
+    newline = "\n"
+    circuit = track_circuit(env, f"DC {vcm} AC {TRACK_AMPLITUDE}", f"DC {vcm} AC {TRACK_AMPLITUDE} 180")
+    return f"""nilshape track phase, charge into the top plates against the input at each level
+{circuit}
+
+.control
+{newline.join(steps)}
+.endc
+.end
+"""
+
+
+def track_currents(text, levels=TRACK_LEVELS):
+    """.ac currents into TOPP and TOPN at each level, from the track run's printed lines."""
+    rows = [line.split() for line in text.splitlines() if line.startswith("track ")]
+    if len(rows) != len(levels):
+        raise BlockError(f"the track run printed {len(rows)} levels, not {len(levels)}, see track.log")
+    currents = []
+    for number, (row, level) in enumerate(zip(rows, levels)):
+        try:
+            if len(row) != 7 or int(row[1]) != number or abs(float(row[2]) - level) > 1e-6:
+                raise ValueError
+            values = [float(value) for value in row[3:]]
+        except ValueError as error:
+            raise BlockError(f"unreadable track line: {' '.join(row)}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise BlockError(f"the track run gave a value that is not finite: {' '.join(row)}")
+        currents.append((complex(values[0], values[1]), complex(values[2], values[3])))
+    return np.array(currents)
+
+
+def track_lag(currents, frequency=TRACK_FREQUENCY, amplitude=TRACK_AMPLITUDE):
+    """Lag (s) of each top plate's charge behind its source, and the capacitance (F) that
+    carries it, from the .ac currents (one row a level, columns P and N).
+
+    A charge C v / (1 + j w tau) gives a current whose real part over w times its imaginary
+    part is tau. The P plate's charge falls as its source rises, and the N source has the
+    opposite phase.
+    """
+    currents = np.asarray(currents, dtype=complex)
+    if currents.ndim != 2 or currents.shape[1] != 2 or len(currents) == 0:
+        raise BlockError("the track run needs a P and an N current at each level")
+    if not (np.all(currents[:, 0].imag < 0) and np.all(currents[:, 1].imag > 0)):
+        raise BlockError("a top plate's charge does not follow its own input, see track.log")
+    omega = 2 * math.pi * frequency
+    lag = currents.real / (omega * currents.imag)
+    capacitance = np.abs(currents.imag) * (1 + (omega * lag) ** 2) / (omega * amplitude)
+    if np.any(lag <= 0) or np.any(omega * lag > 0.1):
+        raise BlockError(f"the track run gave lags of {lag.min():.3g} to {lag.max():.3g} s, see track.log")
+    return lag, capacitance
+
+
+def track_lags(env, folder, array_capacitance):
+    """Levels (V) and the lag (s) of the P and the N side at each, from the track run.
+
+    Each side must carry the charge of the DAC array, array_capacitance (F), within
+    TRACK_CAPACITANCE_TOLERANCE.
+    """
+    lag, capacitance = track_lag(track_currents(simulate(folder, "track", track_deck(env))))
+    check_track_capacitance(capacitance, array_capacitance)
+    return TRACK_LEVELS, tuple(lag[:, 0].tolist()), tuple(lag[:, 1].tolist())
+
+
+def check_track_capacitance(capacitance, array_capacitance):
+    share = np.asarray(capacitance) / array_capacitance
+    if np.any(np.abs(share - 1) > TRACK_CAPACITANCE_TOLERANCE):
+        raise BlockError(f"the track run's charge comes from {share.min():.3f} to {share.max():.3f} "
+                         "times the DAC array, see track.log")
+
+
 # all of them
 
 def parameters(env, folder, static_table=None):
@@ -966,6 +1089,8 @@ def parameters(env, folder, static_table=None):
         raise BlockError(str(error)) from error
 
     caps = netlist_capacitors(env, folder)
+    array = caps["unit_capacitance"] * (sum(caps["fall_units"]) + sum(caps["rise_units"]) + caps["dummy_units"])
+    track_input, track_lag_p, track_lag_n = track_lags(env, folder, array)
     a1, a2 = coefficients(env, folder)
     k = divider(env, folder)
     gain, amp_offset = amp_gain(env, folder)
@@ -990,7 +1115,8 @@ def parameters(env, folder, static_table=None):
         amp_linear_low=linear_low, amp_linear_high=linear_high, side_low=side_low, side_high=side_high,
         a1=a1, a2=a2, k=k, cres=caps["cres"], cint1=caps["cint1"], cint2=caps["cint2"],
         comparator_offset=offset, comparator_noise=sigma,
-        static_input=static_input, static_error=static_error)
+        static_input=static_input, static_error=static_error,
+        track_input=track_input, track_lag_p=track_lag_p, track_lag_n=track_lag_n)
     sources = {
         "temperature": f"corner {where}", "vref": f"corner {where}", "vcm": f"corner {where}",
         "unit_capacitance": netlist, "unit_area": "netlist capacitors (cdac unit shape)",
@@ -1012,6 +1138,9 @@ def parameters(env, folder, static_table=None):
         "comparator_noise": f"comparator_integration.log and comparator_drain_noise.log, {where} "
                             "(estimate from .noise)",
         "static_input": f"{table.name}, {corner}", "static_error": f"{table.name}, {corner}",
+        "track_input": "model/blocks.py TRACK_LEVELS",
+        "track_lag_p": f"track.log, {where} (.ac at {TRACK_FREQUENCY / 1e3:g} kHz)",
+        "track_lag_n": f"track.log, {where} (.ac at {TRACK_FREQUENCY / 1e3:g} kHz)",
     }
     params = loop.Parameters(**values, sources=sources)
     extras = {"comparator_hysteresis": hysteresis, "comparator_turn": turn}

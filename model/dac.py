@@ -114,6 +114,12 @@ def drawn(unit_capacitance, unit_area, parasitic, rng, draws, fall_units=FALL_UN
     return Array(fall_p, rise_p, dummy_p, fall_n, rise_n, dummy_n, parasitic)
 
 
+def take(array, indices):
+    """One Array holding the draws of array at indices, in that order."""
+    fields = ("fall_p", "rise_p", "dummy_p", "fall_n", "rise_n", "dummy_n")
+    return Array(*(getattr(array, name)[list(indices)] for name in fields), array.parasitic)
+
+
 def stack(arrays):
     """One Array holding the draws of several, in order."""
     parasitic = {array.parasitic for array in arrays}

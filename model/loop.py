@@ -9,6 +9,8 @@ import numpy as np
 from model import dac, noise, spectrum, static
 
 STEPS = len(dac.WEIGHTS)
+# the plan's 12 time constants in the 375 ns of track
+TRACK_LAG_LIMIT = 31.25e-9
 
 
 class ParameterError(Exception):
@@ -48,6 +50,9 @@ class Parameters:
     comparator_noise: float         # V rms, one decision
     static_input: tuple             # V
     static_error: tuple             # LSB
+    track_input: tuple              # V, differential levels of the track run, rising
+    track_lag_p: tuple              # s, lag of the P side's sampled charge at each level
+    track_lag_n: tuple              # s, of the N side's
     sources: dict
 
     def __post_init__(self):
@@ -118,6 +123,7 @@ def check(parameters):
         raise ParameterError("the amplifier noise spectrum is not a rising frequency sweep of positive densities")
     static.check_curve(parameters.static_input, parameters.static_error)
     check_swing(parameters)
+    check_track(parameters)
 
 
 def check_swing(parameters):
@@ -139,6 +145,16 @@ def check_swing(parameters):
         raise ParameterError("the comparator-side limits must lie either side of VCM")
 
 
+def check_track(parameters):
+    levels = np.asarray(parameters.track_input, dtype=float)
+    lags = [np.asarray(getattr(parameters, name), dtype=float) for name in ("track_lag_p", "track_lag_n")]
+    if levels.ndim != 1 or len(levels) < 3 or any(lag.shape != levels.shape for lag in lags) \
+            or not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise ParameterError("the track lags need three or more rising levels with a lag of each side at each")
+    if any(not np.all(np.isfinite(lag)) or np.any(lag < 0) or np.any(lag > TRACK_LAG_LIMIT) for lag in lags):
+        raise ParameterError(f"a track lag is not a time between 0 and {TRACK_LAG_LIMIT:g} s")
+
+
 def from_mapping(values):
     """Parameters from a mapping such as a parsed parameters.json."""
     names = [field.name for field in dataclasses.fields(Parameters)]
@@ -149,7 +165,8 @@ def from_mapping(values):
     converted = dict(values)
     try:
         for name in ("fall_units", "rise_units", "amp_noise_frequency", "amp_noise_density",
-                     "amp_swing_residue", "amp_swing_output", "static_input", "static_error"):
+                     "amp_swing_residue", "amp_swing_output", "static_input", "static_error",
+                     "track_input", "track_lag_p", "track_lag_n"):
             converted[name] = tuple(values[name])
     except TypeError as error:
         raise ParameterError(f"{name} is not a list") from error
@@ -184,6 +201,22 @@ def inband_attenuation(gain, a1, a2, k, osr=16, points=4096):
     frequency = (np.arange(points) + 0.5) / points * 0.5 / osr
     response = ntf(np.exp(2j * np.pi * frequency), gain, a1, a2, k)
     return 10 * math.log10(float(np.mean(np.abs(response) ** 2)))
+
+
+# track phase
+
+def track_lag(parameters, vin):
+    """Lag (s) of the sampled differential input behind vin, the mean of the two sides'."""
+    levels = np.asarray(parameters.track_input)
+    return (np.interp(vin, levels, parameters.track_lag_p) + np.interp(vin, levels, parameters.track_lag_n)) / 2
+
+
+def sampled(parameters, vin, slope):
+    """The input that the top plates keep at the sampling edge, for vin rising at slope (V/s).
+
+    The track phase settles to many time constants, so it keeps the input of one lag before.
+    """
+    return vin - track_lag(parameters, vin) * slope
 
 
 # time-domain loop
@@ -253,16 +286,19 @@ def side_loss(parameters, difference):
 
 
 def run(vin, parameters, array, errors, state=(0.0, 0.0), offsets=True, static_error=True,
-        overload_rule=True, beyond_linear=None):
+        overload_rule=True, beyond_linear=None, slope=0.0):
     """Converts vin (one row per draw, or one row for all) with each draw's DAC array.
 
-    Returns codes (draws, conversions) and the states (x1, x2) at each sampling edge,
-    shape (draws, conversions, 2). beyond_linear, an array of one count a draw, is raised
-    in place by every amplifier window whose G r + c leaves the amplifier's linear range.
+    slope is the input's rate of change (V/s) at each sampling edge, shaped as vin or a
+    single value, and 0 for an input held through the track phase. Returns codes (draws,
+    conversions) and the states (x1, x2) at each sampling edge, shape (draws, conversions, 2).
+    beyond_linear, an array of one count a draw, is raised in place by every amplifier
+    window whose G r + c leaves the amplifier's linear range.
     """
     draws = array.draws
     vin = np.broadcast_to(np.atleast_2d(np.asarray(vin, dtype=float)), (draws, np.shape(vin)[-1]))
     length = vin.shape[1]
+    vin = sampled(parameters, vin, np.broadcast_to(np.asarray(slope, dtype=float), vin.shape))
     if static_error:
         vin = vin + parameters.lsb * static.error_at(parameters.static_input, parameters.static_error, vin)
     vin = vin + errors.sampling
@@ -315,8 +351,9 @@ def run(vin, parameters, array, errors, state=(0.0, 0.0), offsets=True, static_e
     return codes, states
 
 
-def convert(vin, params, state=(0.0, 0.0), rng=None, noise=False, overload_rule=True):
-    """Converts the differential inputs vin (V, one per sampling edge) from state (x1, x2).
+def convert(vin, params, state=(0.0, 0.0), rng=None, noise=False, overload_rule=True, slope=0.0):
+    """Converts the differential inputs vin (V, one per sampling edge), rising at slope (V/s),
+    from state (x1, x2).
 
     Returns codes and states, where states[i] is (x1, x2) at the i-th sampling edge,
     before that conversion. The DAC is the netlist's, without mismatch.
@@ -328,11 +365,12 @@ def convert(vin, params, state=(0.0, 0.0), rng=None, noise=False, overload_rule=
         errors = thermal(params, rng if rng is not None else np.random.default_rng(1), 1, len(vin))
     else:
         errors = quiet(1, len(vin))
-    codes, states = run(vin[None, :], params, params.array(), errors, state, overload_rule=overload_rule)
+    codes, states = run(vin[None, :], params, params.array(), errors, state, overload_rule=overload_rule,
+                        slope=slope)
     return codes[0], states[0]
 
 
-def step(vin, params, state):
+def step(vin, params, state, slope=0.0):
     """One noiseless conversion from state (x1, x2); returns the code and the next state."""
-    codes, states = convert([vin, 0.0], params, state)
+    codes, states = convert([vin, 0.0], params, state, slope=[slope, 0.0])
     return int(codes[0]), (float(states[1, 0]), float(states[1, 1]))

@@ -30,6 +30,11 @@ def tone(length, amplitude=AMPLITUDE, frequency=TONE, rate=RATE):
     return amplitude * np.sin(2 * np.pi * frequency * np.arange(length) / rate)
 
 
+def tone_slope(length, amplitude=AMPLITUDE, frequency=TONE, rate=RATE):
+    """Rate of change (V/s) of tone() at each of its points."""
+    return 2 * np.pi * frequency * amplitude * np.cos(2 * np.pi * frequency * np.arange(length) / rate)
+
+
 def power_spectrum(record):
     record = np.asarray(record, dtype=float)
     if record.ndim not in (1, 2) or record.shape[-1] != POINTS:

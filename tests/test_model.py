@@ -25,7 +25,8 @@ def ideal(**changes):
         gain=17.0, amp_offset=0.0, amp_window=62.5e-9, amp_noise_frequency=(10.0, 1e9),
         amp_noise_density=(25e-9, 25e-9), a1=0.25, a2=0.15, k=0.96, cres=25e-15, cint1=75e-15,
         cint2=150e-15, comparator_offset=0.0, comparator_noise=0.0, static_input=(-1.0, 1.0),
-        static_error=(0.0, 0.0))
+        static_error=(0.0, 0.0), track_input=(-1.0, 0.0, 1.0), track_lag_p=(0.0, 0.0, 0.0),
+        track_lag_n=(0.0, 0.0, 0.0))
     values.update(changes)
     values = {**SWING_LIMITS, **values}
     values["sources"] = {name: "tests/test_model.py" for name in values}

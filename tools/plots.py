@@ -88,7 +88,8 @@ def model_amplitude(runs, draws=10):
                            params.fall_units, params.rise_units, params.dummy_units)
         errors = loop.thermal(params, noise_rng, draws, length)
         vin = spectrum.tone(length, amplitude=10 ** (level / 20))
-        codes, _ = loop.run(vin, params, arrays, errors)
+        slope = spectrum.tone_slope(length, amplitude=10 ** (level / 20))
+        codes, _ = loop.run(vin, params, arrays, errors, slope=slope)
         sndr, _ = spectrum.figures((codes[:, spectrum.SETTLE:] - dac.MID_CODE) * params.lsb)
         worst.append(np.min(sndr))
         median.append(np.median(sndr))
@@ -102,6 +103,28 @@ def model_amplitude(runs, draws=10):
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     save(figure, "model_sndr_amplitude.png", f"model, parameters from the block runs at {corner}")
+
+
+def model_frequency(runs):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]), sharex=True)
+    for corner in CORNERS:
+        sweep = model_bench.read_sweep(find(runs, "model", corner, model_bench.SWEEP_FILE))
+        kilohertz = sweep["frequency_hz"] / 1e3
+        line, = left.plot(kilohertz, sweep["sndr_db"], "o-", markersize=3, label=corner)
+        right.plot(kilohertz, sweep["sfdr_db"], "o-", markersize=3, color=line.get_color(), label=corner)
+        right.plot(kilohertz, sweep["sfdr_without_lag_db"], ":", color=line.get_color(), linewidth=0.8)
+    left.axhline(66, color="0.5", linestyle=":", linewidth=0.8)
+    right.axhline(75, color="0.5", linestyle=":", linewidth=0.8)
+    left.set_ylabel("SNDR in 31.25 kHz (dB)")
+    right.set_ylabel("SFDR in band (dB)")
+    for axes in (left, right):
+        axes.set_xlabel("Input frequency (kHz)")
+        axes.set_xlim(0, spectrum.BAND / 1e3)
+        axes.grid(True, linewidth=0.3)
+    left.legend(fontsize=7)
+    right.set_title("dotted: without the track lag", fontsize=8)
+    figure.suptitle("Model, -1 dBFS tone, worst draw's DAC at each corner", fontsize=9)
+    save(figure, "model_sndr_frequency.png", "model, parameters from the block runs at each corner")
 
 
 # transistors
@@ -160,19 +183,26 @@ def layout():
     print("plots: doc/amp_core_layout.png")
 
 
+CURVES = {"model_spectrum": model_spectrum, "model_amplitude": model_amplitude,
+          "model_frequency": model_frequency, "ramp_codes": ramp_codes, "amp_gain": amp_gain}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", type=pathlib.Path,
                         help="signoff output folders, searched in order (each holds spec/BENCH/POINT)")
+    parser.add_argument("--only", choices=sorted(CURVES),
+                        help="draw this curve alone (default: every curve and the layout)")
     args = parser.parse_args()
     try:
-        model_spectrum(args.runs)
-        model_amplitude(args.runs)
-        ramp_codes(args.runs)
-        amp_gain(args.runs)
-    except (figures.FigureError, loop.ParameterError, spectrum.SpectrumError, OSError, ValueError) as error:
+        for name, curve in CURVES.items():
+            if args.only in (None, name):
+                curve(args.runs)
+    except (figures.FigureError, loop.ParameterError, spectrum.SpectrumError, model_bench.SweepError, OSError,
+            ValueError) as error:
         sys.exit(f"plots: {error}")
-    layout()
+    if args.only is None:
+        layout()
 
 
 if __name__ == "__main__":
