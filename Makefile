@@ -9,7 +9,7 @@ CONFIG := signoff/nilshape.toml
 RTL := rtl/nilshape_ctrl.sv rtl/nilshape_cosim.sv
 
 .PHONY: all setup rtl synth gds plots adc model logic flow check test pending clean crossed adc_offset \
-  static_inputs power_up_order large_inputs overload
+  static_inputs power_up_order large_inputs overload sine
 
 all: rtl synth gds
 
@@ -141,3 +141,11 @@ large_inputs: setup all
 	    --out build/large/$$bench > build/large/$$bench.log 2>&1 & done; wait; \
 	cat build/large/large_negative.log build/large/large_positive.log; \
 	python3 tools/large_inputs.py build/large || status=1; exit $$status
+
+# the whole converter converting a -1 dBFS 25 kHz sine at tt, written to doc/sine.md, outside CI
+sine: setup all
+	python3 tools/sine.py --record build/sine/run
+	status=0; signoff sim tools/sine.toml sine --corner tt --out build/sine/run > build/sine/sim.log 2>&1 \
+	  || status=1; \
+	cat build/sine/sim.log; \
+	python3 tools/sine.py build/sine/run || status=1; exit $$status
