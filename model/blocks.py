@@ -971,6 +971,8 @@ def track_circuit(env, source_p, source_n):
     vdd, vddd, vref, vcm = (float(env[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_VREF",
                                                           "SIGNOFF_VCM"))
     moves = " ".join(["LOW"] * 21)
+    levels = {"tgp": 0, "tgn": vdd, "close": 0, "driveb": vdd, "drive": 0}
+    nodeset = " ".join(f"v(xdac{side}.{node})={level}" for side in "pn" for node, level in levels.items())
     return f"""{header(env)}
 VSUPA VDDA 0 {vdd}
 VSUPREF VREF 0 {vref}
@@ -989,7 +991,11 @@ XDACP TOPP VINP VREF TRACK {moves} VDDA 0 cdac
 XDACN TOPN VINN VREF TRACK {moves} VDDA 0 cdac
 VTOPP SWITCHP TOPP 0
 VTOPN SWITCHN TOPN 0
-XTOP SWITCHP SWITCHN VCM TOPRST VDDA 0 topsw"""
+XTOP SWITCHP SWITCHN VCM TOPRST VDDA 0 topsw
+
+* Without a start on the track state, Newton loses its way in the loop of the input gates'
+* sequencing and every operating point falls back on gmin stepping, at nine times the iterations.
+.nodeset {nodeset}"""
 
 
 def track_deck(env, levels=TRACK_LEVELS, frequency=TRACK_FREQUENCY):
