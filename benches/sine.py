@@ -27,19 +27,19 @@ class SineError(Exception):
 
 # input
 
-def first_sample():
-    """The first sampling edge: reset release, synchroniser, then 12 cycles of track."""
-    return RESET_END + 15 * PERIOD
+def zero_crossing():
+    """Where the sine rises through zero, within 4 ns of the first sampling edge at tt."""
+    return RESET_END + 13 * PERIOD
 
 
 def differential(time):
-    """The source's differential voltage (V), rising through zero at the first sampling edge."""
-    return AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * (np.asarray(time, dtype=float) - first_sample()))
+    """The source's differential voltage (V)."""
+    return AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * (np.asarray(time, dtype=float) - zero_crossing()))
 
 
 def slope(time):
     """Its rate of change (V/s)."""
-    phase = 2 * math.pi * FREQUENCY * (np.asarray(time, dtype=float) - first_sample())
+    phase = 2 * math.pi * FREQUENCY * (np.asarray(time, dtype=float) - zero_crossing())
     return 2 * math.pi * FREQUENCY * AMPLITUDE * np.cos(phase)
 
 
@@ -51,7 +51,7 @@ def deck(env, vvp, conversions):
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
     stop = stop_time(conversions)
-    phase = -360 * FREQUENCY * first_sample()
+    phase = -360 * FREQUENCY * zero_crossing()
 
     def source(turn):
         return f"SIN({vcm} {AMPLITUDE / 2} {FREQUENCY} 0 0 {phase + turn:.6f})"

@@ -13,14 +13,14 @@ PERIOD = 31.25e-9
 
 
 class Input(unittest.TestCase):
-    def test_zero_and_steepest_at_the_first_edge(self):
-        edges = sine.first_sample() + np.array([0.0, 10e-6, 20e-6])
+    def test_zero_and_steepest_at_the_crossing(self):
+        edges = sine.zero_crossing() + np.array([0.0, 10e-6, 20e-6])
         np.testing.assert_allclose(sine.differential(edges), [0.0, 0.891, 0.0], atol=1e-12)
         steepest = 2 * math.pi * 25e3 * 0.891
         np.testing.assert_allclose(sine.slope(edges), [steepest, 0.0, -steepest], atol=1e-6 * steepest)
 
     def test_slope_is_the_derivative(self):
-        edges = sine.first_sample() + np.linspace(0, 40e-6, 41)
+        edges = sine.zero_crossing() + np.linspace(0, 40e-6, 41)
         step = 1e-10
         estimate = (sine.differential(edges + step) - sine.differential(edges - step)) / (2 * step)
         np.testing.assert_allclose(sine.slope(edges), estimate, atol=1e-3 * np.max(np.abs(estimate)))
@@ -35,7 +35,7 @@ class Input(unittest.TestCase):
             if words and words[0] in ("VINDP", "VINDN"):
                 sources[words[0]] = [float(word) for word in words[4:10]]
         self.assertEqual(set(sources), {"VINDP", "VINDN"})
-        time = sine.first_sample() + np.linspace(0, 40e-6, 97)
+        time = sine.zero_crossing() + np.linspace(0, 40e-6, 97)
         sides = {}
         for name, (offset, amplitude, frequency, delay, damping, phase) in sources.items():
             self.assertEqual((delay, damping), (0.0, 0.0))

@@ -100,7 +100,7 @@ def main():
         "",
         f"The whole converter converts a -1 dBFS sine at {FREQUENCY / 1e3:g} kHz (0.891 V differential, 50 ohm "
         f"a side) for {CONVERSIONS} conversions after reset, on transistors at {CORNER}, with the input rising "
-        "through zero at the first sampling edge. The model converts the source's voltage at each sampling edge "
+        "through zero near the first sampling edge. The model converts the source's voltage at each sampling edge "
         "with parameters from its own block runs at the corner, once free-running from the reset state and once "
         "a conversion at a time from the transistor run's integrator states, each with the track lag and "
         "without it. Figures are taken from conversion "
