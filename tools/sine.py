@@ -78,9 +78,9 @@ def code_rows(conversions):
 def main():
     args = figures.run_arguments(__doc__)
     if args.record:
-        figures.record_state(args.run, ROOT)
+        figures.record_state(args.run.parent, ROOT)
         return
-    state = figures.recorded_state(args.run)
+    state = figures.recorded_state(args.run.parent)
 
     try:
         text = args.summary.read_text()
