@@ -123,6 +123,8 @@ offsets and gain errors are untrimmed.
 | SNDR without DAC mismatch | as above | 86.5 | 87.0 | 84.5 | dB | M | model |
 | SFDR | as above, worst draw | 79.1 | 79.1 | 78.5 | dB | M | model |
 | SNDR with DAC mismatch alone | as above, worst draw | 75.9 | 75.8 | 75.8 | dB | M | model |
+| SNDR against input frequency | -1 dBFS, eight tones from 1.04 to 31.07 kHz, worst draw's DAC, lowest | 75.5 | 75.5 | 76.0 | dB | M | model, track lag |
+| SFDR against input frequency | as above, in band, lowest | 79.6 | 77.2 (10.19 kHz) | 79.9 | dB | M | model, track lag |
 | Ramp error | 8 LSB ramp, conversions 5 to 20 | 1.42 | 1.16 | 1.42 | LSB | E | adc |
 | Offset, mean code error | same ramp, no mismatch | -0.004 | -0.067 | -0.004 | LSB | E | adc |
 | Offset under mismatch | 3 samples at tt | -0.69 to +0.12 | | | LSB | E | adc_offset |
@@ -135,6 +137,7 @@ offsets and gain errors are untrimmed.
 | Mean code error at large inputs | 8 LSB ramp at -450 and at +450 LSB | -0.01, -0.07 | | -0.01, -0.06 | LSB | E | large_inputs |
 | Model against transistor codes | 20-conversion ramp from reset, free-running | 0.78 | 0.71 | 0.63 | LSB rms | E and M | adc |
 | Model against transistor codes, one step | from the run's own loop-filter states at each conversion | 0.00 | 0.00 | 0.00 | LSB rms | E and M | adc |
+| Model against transistor codes, 25 kHz sine | -1 dBFS, conversions 5 to 40 from reset, free-running and one step | 0.85, 0.24 | | | LSB rms | E and M | sine |
 | **Power** | | | | | | | |
 | Analog power | VDDA, VREF and VCM, converting | 17.2 | 17.4 | 17.8 | uW | E | adc |
 | Logic power, in simulation | VDDD: boundary buffers and bridges of the bench | 1.4 | 1.1 | 2.8 | uW | E | adc |
@@ -158,6 +161,7 @@ offsets and gain errors are untrimmed.
 | Unit mismatch | kit figure, 1%/sqrt(area) | 0.42 | 0.42 | 0.42 | % | S | model |
 | Settling after an MSB move | to 0.25 LSB | 4.3 | 5.2 | 3.1 | ns | S | dac_settle |
 | Tracking, from the start of track | charge error of each side within 0.02 LSB, of the 374 ns of track | 94 | 324 | 61 | ns | S | dac_settle |
+| Track lag | sampled charge behind the source, differential, at zero input (lowest to highest over ±0.891 V) | 7.56 (7.19 to 7.74) | 20.7 (16.7 to 21.5) | 5.57 (5.56 to 5.59) | ns | S | model, track lag |
 | Top-plate attenuation | | 0.988 | 0.989 | 0.987 | | S | model |
 | a1, a2 | coefficient run | 0.267, 0.152 | 0.267, 0.151 | 0.268, 0.152 | | S | model |
 | k, comparator-side Cp | divider run | 0.959, 6.5 fF | 0.961, 6.7 fF | 0.956, 6.2 fF | | S | model |
@@ -182,6 +186,9 @@ The runs:
 | overload | `make overload` | `doc/overload_recovery.md`, `doc/notes/overload.md` |
 | large_inputs | `make large_inputs` | `doc/large_inputs.md` |
 | crossed corners | `make crossed` | `doc/crossed_corners.md` |
+| model, track lag | `signoff sim signoff/nilshape.toml model --corner tt,ss_cold,ff_hot --out build/runs/model_final` on commit 1d54863 | its run logs and frequency_sweep.csv, `doc/notes/track_phase.md` |
+| track_lag | `signoff sim signoff/nilshape.toml track_lag --corner tt,ss_cold,ff_hot --out build/runs/track_lag_final` on commit 1d54863 | its run logs, `doc/notes/track_phase.md` |
+| sine | `make sine` | `doc/sine.md` |
 
 Noise of the clocked blocks is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The amplifier's is its input-referred .noise spectrum shaped by
@@ -196,6 +203,13 @@ With the integration-phase estimate, the model's SNDR without DAC mismatch is 86
 dB at tt, ss_cold and ff_hot (84.97, 77.88 and 82.10 dB with the balanced-point estimate, in the
 same model before the static table was taken with the loop running), so DAC mismatch alone sets
 the SNDR of 75.7 to 76.0 dB at every corner (model bench in the CI run above).
+
+The model now samples its input through the track phase's lag, measured at each input level by a
+block run at the corner (`doc/notes/track_phase.md`). At 1 kHz the lag changes little: the model
+bench on commit 1d54863 gives an sndr of 75.70, 75.59 and 75.97 dB and an sfdr of 79.19, 79.11 and
+78.46 dB at tt, ss_cold and ff_hot (`build/runs/model_final`), within 0.1 dB of the CI figures
+above. Its cost shows at higher input frequencies, in the rows against input frequency and the
+curve below.
 
 The front end's static error, taken with the loop running (`make static_inputs`), is a slight
 compression of the largest inputs at ff_hot, 0.041 LSB at full scale, of which 0.021 LSB is left
@@ -227,6 +241,17 @@ The 20 codes of the transistor run at tt against the ramp, with the model's code
 state. The first four conversions (shaded) are not judged.
 
 ![Transistor ramp at tt](adc_ramp_tt.png)
+
+SNDR and SFDR against the input frequency from the model at every corner, a -1 dBFS tone at eight
+coherent frequencies converted by the DAC of the worst of the 50 draws, with the track lag and
+(dotted) without it. A tone up to 10.4 kHz keeps its third harmonic in band, and that is where the
+lag costs SFDR: 3.5 dB at 10.19 kHz at ss_cold, whose lag is the longest and changes most with the
+level. Above 15.6 kHz the DAC's harmonics leave the band. The curve comes from the model, run by
+`signoff sim signoff/nilshape.toml model` on commit 1d54863 (`build/runs/model_final`), and is drawn
+by `python3 tools/plots.py build/runs/model_final --only model_frequency`
+(`doc/notes/track_phase.md`).
+
+![SNDR and SFDR against input frequency](model_sndr_frequency.png)
 
 The residue amplifier's gain at the three corners, with 20 mismatch samples at each, against the
 12 to 24 of the gain row.

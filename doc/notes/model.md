@@ -18,7 +18,7 @@ and the code is the sum of the weights decided 1 (527.5 at zero input). After th
     x1'   = (1 - a1) x1 + a1 CRES
     x2'   = x2 + a2 (2 x1' - x2)
 
-which is the update that `benches/measure.py` (filter_error) checks against the transistors. In z the loop filter is LF(z) = (2 G a1 a2 / k) z^-1 / ((1 - (1 - a1) z^-1)(1 - (1 - a2) z^-1)), and the top-plate attenuation cancels in the loop. The static error curve of the front end is interpolated at the input and added to it in LSB.
+which is the update that `benches/measure.py` (filter_error) checks against the transistors. In z the loop filter is LF(z) = (2 G a1 a2 / k) z^-1 / ((1 - (1 - a1) z^-1)(1 - (1 - a2) z^-1)), and the top-plate attenuation cancels in the loop. The input is first taken one track lag late, vin - tau(vin) dvin/dt (`track_phase.md`), and the static error curve of the front end is then interpolated at the input and added to it in LSB.
 
 ## Swing limits and the overload rule
 
@@ -55,6 +55,7 @@ Each block run writes its deck (`NAME.sp`) and log (`NAME.log`) in the bench's r
 | Comparator offset | comparator_search, comparator | 32 MHz clock, an input ramp of 1 mV a decision up and down through +-24 mV, then one of 0.083 mV a decision through +-2 mV around the first threshold. Under mismatch the input pair's offset passed the earlier +-6 mV ramp in one sample of three |
 | Comparator noise | comparator_integration, comparator_drain_noise | .noise of the input device's drain current at 17 bias points of a decision at 0.2 mV, integrated over the window up to where a cross-coupled PMOS turns on |
 | Static error | model/static_error.csv | the corner's rows, interpolated |
+| Track lag of each side | track | operating point and .ac at 100 kHz of both DAC halves and topsw in track, at 17 levels over +-0.891 V (`track_phase.md`) |
 
 Device capacitance on the top plates (switch junctions, amplifier gates) is not counted, because the attenuation is read from the netlist's capacitors. It only scales how the comparator offset and noise refer to the input.
 
