@@ -51,9 +51,4 @@ XMLP4 DECB DEC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 XMLN3 DECB RSTB LATN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMLN4 LATN DEC VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* wire loads
-XCWOUTP OUTP VSS cparasitic c=1f
-XCWOUTN OUTN VSS cparasitic c=1f
-XCWDEC DEC VSS cparasitic c=2f
-
 .ends comparator

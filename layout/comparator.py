@@ -1,0 +1,441 @@
+# comparator layout: StrongARM with PMOS input pair and NAND latch from SG13_dev PCells
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import CUT, Drawing, Mos, microns  # noqa: E402
+
+# device sizes
+SIZES = {
+    "XMCN": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "XMCP": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "XMT": ("pmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
+    "XMIP": ("pmos", {"w": "4u", "l": "0.5u", "ng": "2"}),
+    "XMIN": ("pmos", {"w": "4u", "l": "0.5u", "ng": "2"}),
+    "XCXP": ("cmim", {"w": "2.55u", "l": "2.55u"}),
+    "XCXN": ("cmim", {"w": "2.55u", "l": "2.55u"}),
+    "XMPP": ("pmos", {"w": "1u", "l": "0.5u", "ng": "1"}),
+    "XMPN": ("pmos", {"w": "1u", "l": "0.5u", "ng": "1"}),
+    "XMNP": ("nmos", {"w": "2u", "l": "0.8u", "ng": "1"}),
+    "XMNN": ("nmos", {"w": "2u", "l": "0.8u", "ng": "1"}),
+    "XMRP": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "XMRN": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "XMRXP": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "XMRXN": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "XMBP1": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "XMBN1": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "XMBP2": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "XMBN2": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "XMLP1": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "XMLP2": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "XMLN1": ("nmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+    "XMLN2": ("nmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+    "XMLP3": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "XMLP4": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "XMLN3": ("nmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+    "XMLN4": ("nmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+}
+
+
+def value(text):
+    return float(text.rstrip("u"))
+
+
+def params(name):
+    return dict(SIZES[name][1])
+
+
+def paired(first, second):
+    # two devices of one size drawn as one diffusion of two fingers with separate gates
+    kind, size = SIZES[first]
+    assert SIZES[second] == (kind, size), f"{first} and {second} differ"
+    finger = value(size["w"]) / int(size["ng"])
+    return kind, {"w": microns(2 * finger), "l": size["l"], "ng": "2"}
+
+
+def fingers(name):
+    # one finger of a device, as its own PCell
+    kind, size = SIZES[name]
+    return kind, {"w": microns(value(size["w"]) / int(size["ng"])), "l": size["l"], "ng": "1"}
+
+
+assert SIZES["XMIP"] == SIZES["XMIN"] and SIZES["XMIP"][1]["ng"] == "2", "the quad wants two fingers each"
+
+draw = Drawing("comparator")
+SIDES = (-1, 1)
+
+# Nets of each half. The left half holds XP and OUTP, the right half their partners; the
+# drawing of one half is the other turned over, and only the crossings differ.
+HALF = {
+    -1: {"X": "XP", "OUT": "OUTP", "IN": "INP", "B": "RSTB", "Q": "DECB"},
+    1: {"X": "XN", "OUT": "OUTN", "IN": "INN", "B": "SETB", "Q": "DEC"},
+}
+
+
+def rect(layer, side, u1, y1, u2, y2):
+    draw.rect(layer, side * u1, y1, side * u2, y2)
+
+
+def pad(x, y):
+    draw.square("metal1", x, y, 0.29)
+
+
+# vertical plan, um from the top of the first input row
+Q1_TOP = 0.0
+Q1_BOTTOM = -2.0
+TRACK_A, TRACK_B, TRACK_C = -2.4, -2.9, -3.4       # drains of the input pair
+Q2_TOP = -3.8
+Q2_BOTTOM = -5.8
+TRACK_D, TRACK_E = -6.76, -7.26                     # second gates of the input pair
+T_TOP = -7.7
+T_BOTTOM = -9.7
+CLKB_TAIL = -10.11                                  # tail gate strap and its CLKB track
+VDDA_TAIL = -10.7
+XP_LANDING = -11.3
+LP_TOP = -11.6
+LP_BOTTOM = -12.6
+WELL_BOTTOM = -13.0
+TRACK_P, TRACK_N, TRACK_R = -13.6, -14.1, -14.6     # latch crossing and resets
+LN_TOP = -15.0
+LN_BOTTOM = -17.0
+VSS_RAIL = -17.5
+CLKB_RESET = -18.0
+DRAIN_LANDING = -18.55
+DN_BOTTOM = -19.6
+TRACK_S, TRACK_DB, TRACK_DE = -20.45, -20.9, -21.35  # output stage gates
+DP_TOP = -22.2
+WELL_B_TOP = -21.8
+LOW_LANDING = -23.6
+NTAP_B = -25.0
+TOP_EDGE, BOTTOM_EDGE = 3.8, -26.8
+
+# horizontal plan, um from the centre line
+QUAD_HALF = 1.03        # Activ of the input rows
+DUMMY_INNER = 1.53
+X_RISER = 1.33          # XP and XN from the input pair down to the latch
+IN_RISER = 2.1          # INP and INN from the second input row up to the ports
+LATCH_INNER = 0.3
+LATCH_GATE = 0.95
+RESET_INNER, RESET_X_INNER = 2.28, 3.59
+OUT_RISER = 4.2
+CLKB_RISER = 5.6
+NTAP_INNER = 6.0
+PTAP_INNER = 7.8
+NTAP_OUTER = 7.0
+NAND_INNER = 0.9
+INVERTER_INNER = 2.82
+
+# input pair: a cross-quad of two rows, A B over B A, between dummies tied to VDDA
+quad_kind, quad_size = paired("XMIP", "XMIN")
+q1 = Mos(draw, quad_kind, quad_size, -QUAD_HALF, Q1_BOTTOM)
+q2 = Mos(draw, quad_kind, quad_size, -QUAD_HALF, Q2_BOTTOM)
+dummy_kind, dummy_size = fingers("XMIP")
+assert abs(q1.activ.width() / 2 - QUAD_HALF) < 1e-6
+
+# first row: gates up to the ports, drains down
+for side in SIDES:
+    net = HALF[side]
+    _, gates = q1.outward(side)
+    x, y = q1.head([gates[0]], up=True)
+    draw.via(x, y, 1, 2)
+    draw.hwire("metal2", y, x, side * IN_RISER)
+    draw.via(side * IN_RISER, y, 2, 3)
+    stripes, _ = q1.outward(side)
+    q1.stripe(stripes[1], TRACK_A)
+    pad(stripes[1], TRACK_A)
+    draw.via(stripes[1], TRACK_A, 1, 2)
+    draw.hwire("metal2", TRACK_A, stripes[1], side * X_RISER)
+    draw.via(side * X_RISER, TRACK_A, 2, 3)
+
+# tail node down the centre line, through both rows to the tail device
+draw.rect("metal1", -0.08, Q2_TOP, 0.08, Q1_BOTTOM)
+draw.rect("metal1", -0.08, T_TOP, 0.08, Q2_BOTTOM)
+
+# second row: drains up, crossing over; gates down, crossing over
+for side in SIDES:
+    stripes, gates = q2.outward(side)
+    x = stripes[1]
+    q2.stripe(x, TRACK_B)
+    pad(x, TRACK_B)
+    pad(x, TRACK_C)
+    gx, gy = q2.head([gates[0]], up=False)
+    draw.rect("metal1", gx - 0.1, TRACK_E, gx + 0.1, gy)
+    pad(gx, TRACK_D)
+    pad(gx, TRACK_E)
+
+# The drain of XMIP in the second row sits on the right and that of XMIN on the left. XP
+# crosses on the upper track and XN on the lower one; each stub runs the full height and
+# passes under the other's track, so both see the same wiring but for their height.
+for x_from, x_to, y in ((0.88, -X_RISER, TRACK_B), (-0.88, X_RISER, TRACK_C)):
+    draw.via(x_from, y, 1, 2)
+    draw.hwire("metal2", y, x_from, x_to)
+    draw.via(x_to, y, 2, 3)
+
+# The gates cross the same way: INP (right) on the upper track, INN (left) on the lower.
+for x_from, x_to, y in ((0.44, -IN_RISER, TRACK_D), (-0.44, IN_RISER, TRACK_E)):
+    draw.via(x_from, y, 1, 2)
+    draw.hwire("metal2", y, x_from, x_to)
+    draw.via(x_to, y, 2, 3)
+
+for side in SIDES:
+    draw.vwire("metal3", side * IN_RISER, TRACK_D if side < 0 else TRACK_E, TOP_EDGE, end=(0.15, 0))
+    draw.vwire("metal3", side * X_RISER, -1.9, XP_LANDING)
+
+# dummies: every terminal on VDDA, Metal1 on the side away from the drains
+for row, up in ((q1, True), (q2, False)):
+    for side in SIDES:
+        dummy = Mos.half(draw, dummy_kind, dummy_size, DUMMY_INNER, row.bottom, side)
+        stripes, gates = dummy.outward(side)
+        x, y = dummy.head(gates, up=up)
+        for stripe in stripes:
+            dummy.stripe(stripe, y)
+        # the first row's dummies meet the top tap, the second row's the side tap
+        reach = abs(stripes[1]) + 0.08 if up else NTAP_INNER + 0.5
+        rect("metal1", side, abs(stripes[0]) - 0.08, y - 0.15, reach, y + 0.15)
+        if up:
+            draw.rect("metal1", stripes[1] - 0.08, y, stripes[1] + 0.08, 1.5)
+
+# tail: TAIL in the middle, VDDA outside, one strap on both gates
+tail_kind, tail_size = SIZES["XMT"]
+tail = Mos(draw, tail_kind, dict(tail_size), -0.66, T_BOTTOM)
+assert abs(tail.stripes[1]) < 1e-6
+x, y = tail.head([0, 1], up=False, x=0.0)
+assert abs(y - CLKB_TAIL) < 1e-6
+draw.via(0.0, CLKB_TAIL, 1, 2)
+draw.hwire("metal2", CLKB_TAIL, -CLKB_RISER, CLKB_RISER)
+for side in SIDES:
+    stripes, _ = tail.outward(side)
+    tail.stripe(stripes[1], VDDA_TAIL)
+    pad(stripes[1], VDDA_TAIL)
+    draw.via(stripes[1], VDDA_TAIL, 1, 2)
+    draw.hwire("metal2", VDDA_TAIL, stripes[1], side * (NTAP_INNER + 0.5))
+    draw.via(side * (NTAP_INNER + 0.5), VDDA_TAIL, 1, 2)
+    draw.via(side * CLKB_RISER, CLKB_TAIL, 2, 3)
+    draw.vwire("metal3", side * CLKB_RISER, CLKB_TAIL, CLKB_RESET)
+    draw.via(side * CLKB_RISER, CLKB_RESET, 2, 3)
+
+# latch: PMOS over NMOS, OUTP and the gate of each side on straight Metal1 through the channel
+latch_p = {}
+latch_n = {}
+for side in SIDES:
+    kind, size = SIZES["XMPP"]
+    p = Mos.half(draw, kind, params("XMPP"), LATCH_INNER, LP_BOTTOM, side)
+    kind, size = SIZES["XMNP"]
+    n = Mos.half(draw, kind, params("XMNP"), LATCH_INNER, LN_BOTTOM, side)
+    latch_p[side], latch_n[side] = p, n
+    p_stripes, p_gates = p.outward(side)
+    n_stripes, n_gates = n.outward(side)
+    assert abs(p_stripes[0] - n_stripes[0]) < 1e-6 and abs(abs(p_stripes[1]) - X_RISER) < 1e-6
+
+    # XP from the riser onto the outer stripe
+    p.stripe(p_stripes[1], XP_LANDING)
+    draw.via(p_stripes[1], XP_LANDING, 1, 3)
+
+    # drain and gate verticals, with a pad wherever a track crosses
+    gx, gy_p = p.head([p_gates[0]], up=False, x=side * LATCH_GATE)
+    gx, gy_n = n.head([n_gates[0]], up=True, x=side * LATCH_GATE)
+    draw.rect("metal1", gx - 0.1, gy_n, gx + 0.1, gy_p)
+    draw.rect("metal1", p_stripes[0] - 0.08, n.top, p_stripes[0] + 0.08, p.bottom)
+    for y in (TRACK_P, TRACK_N, TRACK_R):
+        pad(gx, y)
+        pad(p_stripes[0], y)
+
+    # VSS down to the rail
+    n.stripe(n_stripes[1], VSS_RAIL)
+
+# OUTP crosses to the right gates on the upper track, OUTN to the left gates on the lower one
+for x_from, x_to, y in ((-0.45, LATCH_GATE, TRACK_P), (0.45, -LATCH_GATE, TRACK_N)):
+    draw.via(x_from, y, 1, 2)
+    draw.hwire("metal2", y, x_from, x_to)
+    draw.via(x_to, y, 1, 2)
+
+# resets: drains up, sources down to the rail, gates down under the rail to the CLKB track
+for side in SIDES:
+    kind, size = SIZES["XMRP"]
+    reset = Mos.half(draw, kind, params("XMRP"), RESET_INNER, LN_BOTTOM, side)
+    stripes, gates = reset.outward(side)
+    reset.stripe(stripes[0], TRACK_R)
+    pad(stripes[0], TRACK_R)
+    draw.via(stripes[0], TRACK_R, 1, 2)
+    draw.via(side * 0.45, TRACK_R, 1, 2)
+    draw.hwire("metal2", TRACK_R, side * 0.45, side * OUT_RISER)
+    draw.via(side * OUT_RISER, TRACK_R, 2, 3)
+    reset.stripe(stripes[1], VSS_RAIL)
+    x, y = reset.head(gates, up=False, reach=LN_BOTTOM - CLKB_RESET + 0.15)
+    draw.via(x, y, 1, 2)
+
+    kind, size = SIZES["XMRXP"]
+    reset_x = Mos.half(draw, kind, params("XMRXP"), RESET_X_INNER, LN_BOTTOM, side)
+    stripes, gates = reset_x.outward(side)
+    reset_x.stripe(stripes[0], -16.0)
+    draw.via(stripes[0], -16.0, 1, 3)
+    draw.vwire("metal3", stripes[0], -16.0, XP_LANDING)
+    draw.via(stripes[0], XP_LANDING, 2, 3)
+    draw.hwire("metal2", XP_LANDING, side * X_RISER, stripes[0])
+    reset_x.stripe(stripes[1], VSS_RAIL)
+    x, y = reset_x.head(gates, up=False, reach=LN_BOTTOM - CLKB_RESET + 0.15)
+    draw.via(x, y, 1, 2)
+
+    draw.vwire("metal3", side * OUT_RISER, TRACK_R, TRACK_DB)
+
+draw.rect("metal1", -(PTAP_INNER + 0.5), VSS_RAIL - 0.15, PTAP_INNER + 0.5, VSS_RAIL + 0.15)
+draw.hwire("metal2", CLKB_RESET, -CLKB_RISER, CLKB_RISER)
+
+# integration capacitors beside the input rows; the top plate reaches XP through a TopMetal1
+# tab over a Metal5 island inside the bottom plate's outline
+for side in SIDES:
+    name = "XCXP" if side < 0 else "XCXN"
+    kind, size = SIZES[name]
+    width = value(size["w"])
+    inner = 2.67
+    bottom = -3.2
+    cell = draw.pcell("cmim", **size)
+    left = inner if side > 0 else -inner - width
+    draw.place(cell, left, bottom)
+    tab = 1.55
+    rect("topmetal1", side, 0.92, -2.32, inner + 0.02, -0.68)
+    draw.square("topvia1", side * tab, -1.5, 0.42)
+    rect("metal5", side, tab - 0.31, -2.2, tab + 0.31, -1.19)
+    draw.via(side * tab, -1.95, 4, 5)
+    rect("metal4", side, X_RISER - 0.2, -2.15, tab + 0.2, -1.75)
+    draw.via(side * X_RISER, -1.95, 3, 4)
+    # bottom plate to VSS at the ring
+    plate = inner + width + 0.4
+    draw.via(side * plate, -1.9, 4, 5)
+    draw.hwire("metal4", -1.9, side * plate, side * (PTAP_INNER + 0.5))
+    draw.via(side * (PTAP_INNER + 0.5), -1.9, 1, 4)
+
+# output stage: NMOS row over PMOS row, gates joined through the channel between them
+for side in SIDES:
+    net = HALF[side]
+    kind, size = paired("XMLN4", "XMLN3")
+    nand_n = Mos.half(draw, kind, size, NAND_INNER, DN_BOTTOM, side)
+    kind, size = paired("XMLP4", "XMLP3")
+    nand_p = Mos.half(draw, kind, size, NAND_INNER, DP_TOP - value(size["w"]) / 2, side)
+    kind, size = SIZES["XMBN2"]
+    inverter_n = Mos.half(draw, kind, params("XMBN2"), INVERTER_INNER, DN_BOTTOM, side)
+    kind, size = SIZES["XMBP2"]
+    inverter_p = Mos.half(draw, kind, params("XMBP2"), INVERTER_INNER, DP_TOP - value(size["w"]), side)
+
+    # gate columns: the other half's output, then this half's set or reset, then OUTP or OUTN
+    columns = []
+    for n, p in ((nand_n, nand_p), (inverter_n, inverter_p)):
+        _, n_gates = n.outward(side)
+        _, p_gates = p.outward(side)
+        for n_gate, p_gate in zip(n_gates, p_gates):
+            x, y_n = n.head([n_gate], up=False)
+            x, y_p = p.head([p_gate], up=True)
+            draw.rect("metal1", x - 0.15, y_p, x + 0.15, y_n)
+            columns.append(x)
+
+    # NAND: VSS and VDDA to the rails, the output up and down to its riser
+    n_stripes, _ = nand_n.outward(side)
+    p_stripes, _ = nand_p.outward(side)
+    nand_n.stripe(n_stripes[0], VSS_RAIL)
+    nand_n.stripe(n_stripes[2], DRAIN_LANDING)
+    draw.via(n_stripes[2], DRAIN_LANDING, 1, 2)
+    draw.hwire("metal2", DRAIN_LANDING, n_stripes[2], p_stripes[1])
+    draw.via(p_stripes[1], DRAIN_LANDING, 2, 3)
+    nand_p.stripe(p_stripes[1], LOW_LANDING)
+    draw.via(p_stripes[1], LOW_LANDING, 1, 3)
+    low = BOTTOM_EDGE if net["Q"] == "DEC" else LOW_LANDING
+    draw.vwire("metal3", p_stripes[1], DRAIN_LANDING, low, end=(0.15, 0.15 if low == LOW_LANDING else 0))
+    for x in (p_stripes[0], p_stripes[2]):
+        nand_p.stripe(x, NTAP_B + 0.5)
+
+    # inverter: output on a riser from the NMOS drain to the PMOS drain
+    n_stripes, _ = inverter_n.outward(side)
+    p_stripes, _ = inverter_p.outward(side)
+    inverter_n.stripe(n_stripes[0], DRAIN_LANDING)
+    draw.via(n_stripes[0], DRAIN_LANDING, 1, 3)
+    inverter_p.stripe(p_stripes[0], LOW_LANDING)
+    draw.via(p_stripes[0], LOW_LANDING, 1, 3)
+    draw.vwire("metal3", n_stripes[0], DRAIN_LANDING, LOW_LANDING)
+    inverter_n.stripe(n_stripes[1], VSS_RAIL)
+    inverter_p.stripe(p_stripes[1], NTAP_B + 0.5)
+
+    # set or reset onto the NAND's outer gate, OUTP or OUTN onto the inverter
+    draw.via(n_stripes[0], TRACK_S, 2, 3)
+    draw.hwire("metal2", TRACK_S, n_stripes[0], columns[1])
+    draw.via(columns[1], TRACK_S, 1, 2)
+    draw.via(side * OUT_RISER, TRACK_DB, 2, 3)
+    draw.hwire("metal2", TRACK_DB, side * OUT_RISER, columns[2])
+    draw.via(columns[2], TRACK_DB, 1, 2)
+
+# DECB over to the right NAND's inner gate, DEC to the left one's
+nand_risers = {side: side * (NAND_INNER + 0.66) for side in SIDES}
+for side, y in ((-1, TRACK_DB), (1, TRACK_DE)):
+    draw.via(nand_risers[side], y, 2, 3)
+    draw.hwire("metal2", y, nand_risers[side], -side * (NAND_INNER + 0.405))
+    draw.via(-side * (NAND_INNER + 0.405), y, 1, 2)
+
+# clock inverter on the centre line
+kind, size = SIZES["XMCN"]
+clock_n = Mos(draw, kind, params("XMCN"), -0.405, DN_BOTTOM)
+kind, size = SIZES["XMCP"]
+clock_p = Mos(draw, kind, params("XMCP"), -0.405, DP_TOP - value(size["w"]))
+x, y_n = clock_n.head([0], up=False)
+x, y_p = clock_p.head([0], up=True)
+draw.rect("metal1", x - 0.15, y_p, x + 0.15, y_n)
+left, right = clock_n.stripes
+clock_n.stripe(left, CLKB_RESET)
+draw.via(left, CLKB_RESET, 1, 3)
+clock_n.stripe(right, VSS_RAIL)
+left, right = clock_p.stripes
+clock_p.stripe(left, LOW_LANDING)
+draw.via(left, LOW_LANDING, 1, 3)
+draw.vwire("metal3", left, LOW_LANDING, CLKB_RESET)
+clock_p.stripe(right, NTAP_B + 0.5)
+draw.via(0.0, TRACK_S, 1, 2)
+draw.hwire("metal2", TRACK_S, 0.0, 0.7)
+draw.via(0.7, TRACK_S, 2, 3)
+draw.vwire("metal3", 0.7, TRACK_S, BOTTOM_EDGE, end=(0.15, 0))
+
+# wells, implants and taps
+draw.rect("nwell", -(NTAP_OUTER + 0.24), WELL_BOTTOM, NTAP_OUTER + 0.24, 2.24)
+draw.rect("nwell", -(NTAP_OUTER + 0.24), NTAP_B - 0.24, NTAP_OUTER + 0.24, WELL_B_TOP)
+for row in (q1, q2):
+    draw.rect("psd", -(DUMMY_INNER + 1.18 + 0.18), row.bottom - 0.3, DUMMY_INNER + 1.18 + 0.18, row.top + 0.3)
+draw.rect("psd", -(LATCH_INNER + 1.18 + 0.18), LP_BOTTOM - 0.3, LATCH_INNER + 1.18 + 0.18, LP_TOP + 0.3)
+draw.rect("psd", -(INVERTER_INNER + 0.81 + 0.18), DP_TOP - 1.3, INVERTER_INNER + 0.81 + 0.18, DP_TOP + 0.3)
+
+draw.tap("ntap1", -NTAP_OUTER, 1.0, NTAP_OUTER, 2.0)
+for side in SIDES:
+    rect("nbulay", side, NTAP_INNER - 0.24, WELL_BOTTOM + 0.06, NTAP_OUTER + 0.24, 2.24)
+    left = NTAP_INNER if side > 0 else -NTAP_OUTER
+    draw.tap("ntap1", left, WELL_BOTTOM + 0.3, left + 1.0, 0.7)
+    rect("metal1", side, NTAP_INNER + 0.08, 0.5, NTAP_OUTER - 0.08, 1.2)
+draw.rect("nbulay", -(NTAP_OUTER + 0.24), 0.76, NTAP_OUTER + 0.24, 2.24)
+draw.tap("ntap1", -NTAP_OUTER, NTAP_B, NTAP_OUTER, NTAP_B + 1.0)
+
+ring = pya.DBox(-(PTAP_INNER + 1.0), BOTTOM_EDGE, PTAP_INNER + 1.0, TOP_EDGE)
+draw.ring("ptap1", ring)
+draw.frame("psd", ring.enlarged(0.03, 0.03), 1.06)
+
+# well B takes VDDA from the side taps of the main well
+for side in SIDES:
+    x = side * (NTAP_INNER + 0.5)
+    draw.via(x, WELL_BOTTOM + 0.6, 1, 3)
+    draw.vwire("metal3", x, WELL_BOTTOM + 0.6, NTAP_B + 0.5)
+    draw.via(x, NTAP_B + 0.5, 1, 3)
+
+# ports on Metal3 at the top and bottom edges
+for side in SIDES:
+    x = side * IN_RISER
+    draw.pin(HALF[side]["IN"], "metal3", x - 0.1, TOP_EDGE - 0.5, x + 0.1, TOP_EDGE)
+draw.via(-4.5, 1.5, 1, 3)
+draw.vwire("metal3", -4.5, 1.5, TOP_EDGE, end=(0.15, 0))
+draw.pin("VDDA", "metal3", -4.6, TOP_EDGE - 0.5, -4.4, TOP_EDGE)
+draw.via(4.5, TOP_EDGE - 0.7, 1, 3)
+draw.vwire("metal3", 4.5, TOP_EDGE - 0.7, TOP_EDGE, end=(0.15, 0))
+draw.pin("VSS", "metal3", 4.4, TOP_EDGE - 0.5, 4.6, TOP_EDGE)
+draw.pin("CLK", "metal3", 0.6, BOTTOM_EDGE, 0.8, BOTTOM_EDGE + 0.5)
+x = NAND_INNER + 0.66
+draw.pin("DEC", "metal3", x - 0.1, BOTTOM_EDGE, x + 0.1, BOTTOM_EDGE + 0.5)
+
+area = ring.width() * ring.height()
+print(f"comparator: {ring.width():.2f} x {ring.height():.2f} um, {area:.0f} um2")
+draw.save("build/gds/comparator.gds")
