@@ -29,13 +29,16 @@ build/rtl/synth.log: rtl/nilshape_ctrl.sv
 
 synth: build/rtl/synth.log
 
-# amp_core drawn from the kit's PCells
+# amp_core and the comparator drawn from the kit's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 build/gds/amp_core.gds: layout/amp_core.py
 	$(KLAYOUT) -r layout/amp_core.py
 
-gds: build/gds/amp_core.gds
+build/gds/comparator.gds: layout/comparator.py layout/drawing.py
+	$(KLAYOUT) -r layout/comparator.py
+
+gds: build/gds/amp_core.gds build/gds/comparator.gds
 
 # the datasheet's curves and the picture of the drawn core, from the runs of signoff run
 PLOT_RUNS ?= build/signoff/nilshape

@@ -261,8 +261,6 @@ for side in SIDES:
     pad(stripes[0], TRACK_R)
     draw.via(stripes[0], TRACK_R, 1, 2)
     draw.via(side * 0.45, TRACK_R, 1, 2)
-    draw.hwire("metal2", TRACK_R, side * 0.45, side * OUT_RISER)
-    draw.via(side * OUT_RISER, TRACK_R, 2, 3)
     reset.stripe(stripes[1], VSS_RAIL)
     x, y = reset.head(gates, up=False, reach=LN_BOTTOM - CLKB_RESET + 0.15)
     draw.via(x, y, 1, 2)
@@ -278,8 +276,6 @@ for side in SIDES:
     reset_x.stripe(stripes[1], VSS_RAIL)
     x, y = reset_x.head(gates, up=False, reach=LN_BOTTOM - CLKB_RESET + 0.15)
     draw.via(x, y, 1, 2)
-
-    draw.vwire("metal3", side * OUT_RISER, TRACK_R, TRACK_DB)
 
 draw.rect("metal1", -(PTAP_INNER + 0.5), VSS_RAIL - 0.15, PTAP_INNER + 0.5, VSS_RAIL + 0.15)
 draw.hwire("metal2", CLKB_RESET, -CLKB_RISER, CLKB_RISER)
@@ -361,9 +357,17 @@ for side in SIDES:
     draw.via(n_stripes[0], TRACK_S, 2, 3)
     draw.hwire("metal2", TRACK_S, n_stripes[0], columns[1])
     draw.via(columns[1], TRACK_S, 1, 2)
-    draw.via(side * OUT_RISER, TRACK_DB, 2, 3)
-    draw.hwire("metal2", TRACK_DB, side * OUT_RISER, columns[2])
-    draw.via(columns[2], TRACK_DB, 1, 2)
+
+# OUTP and OUTN along the reset track and down to the inverters
+for side in SIDES:
+    riser = side * OUT_RISER
+    gate = side * (INVERTER_INNER + 0.405)
+    draw.hwire("metal2", TRACK_R, side * 0.45, riser)
+    draw.via(riser, TRACK_R, 2, 3)
+    draw.vwire("metal3", riser, TRACK_R, TRACK_DB)
+    draw.via(riser, TRACK_DB, 2, 3)
+    draw.hwire("metal2", TRACK_DB, riser, gate)
+    draw.via(gate, TRACK_DB, 1, 2)
 
 # DECB over to the right NAND's inner gate, DEC to the left one's
 nand_risers = {side: side * (NAND_INNER + 0.66) for side in SIDES}
@@ -435,6 +439,12 @@ draw.pin("VSS", "metal3", 4.4, TOP_EDGE - 0.5, 4.6, TOP_EDGE)
 draw.pin("CLK", "metal3", 0.6, BOTTOM_EDGE, 0.8, BOTTOM_EDGE + 0.5)
 x = NAND_INNER + 0.66
 draw.pin("DEC", "metal3", x - 0.1, BOTTOM_EDGE, x + 0.1, BOTTOM_EDGE + 0.5)
+
+# inner nets that benches probe, named in the top cell
+for side in SIDES:
+    draw.label(HALF[side]["OUT"], "metal2", side * 2.0, TRACK_R)
+    draw.label(HALF[side]["X"], "metal3", side * X_RISER, -6.0)
+draw.label("TAIL", "metal1", 0.0, -6.5)
 
 area = ring.width() * ring.height()
 print(f"comparator: {ring.width():.2f} x {ring.height():.2f} um, {area:.0f} um2")

@@ -152,12 +152,18 @@ def amp_gain(runs, samples=20):
     save(figure, "amp_gain_corners.png", "transistors, amp_core extracted")
 
 
+# drawn blocks and the size of their pictures
+PICTURES = {"amp_core": "1000x660", "comparator": "360x600"}
+
+
 def layout():
     env = dict(os.environ)
     kit = pathlib.Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
     env["KLAYOUT_PATH"] = str(kit)
-    subprocess.run(["klayout", "-zz", "-r", "layout/amp_core_png.py"], cwd=ROOT, env=env, check=True)
-    print("plots: doc/amp_core_layout.png")
+    for cell, size in PICTURES.items():
+        subprocess.run(["klayout", "-zz", "-rd", f"cell={cell}", "-rd", f"size={size}", "-r", "layout/picture.py"],
+                       cwd=ROOT, env=env, check=True)
+        print(f"plots: doc/{cell}_layout.png")
 
 
 def main():

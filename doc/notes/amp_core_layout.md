@@ -6,7 +6,7 @@ amp_core is drawn by layout/amp_core.py, a klayout.db script that places the kit
 
 KLAYOUT_PATH makes KLayout run the kit's autorun macro, which registers the SG13_dev library before the script starts. Every device size sits in the table at the top of the script, with the schematic's w, l and ng. Placement and wiring follow from that table and from the PCells' own shapes, so a new size is a one-line edit (XR's length, for example). The two-row groups below need an even number of fingers for XM1, XM2, XM3, XM4 and XMCS, and XM2 a multiple of four, and the script stops with an assertion otherwise.
 
-doc/amp_core_layout.png is drawn from the GDS by layout/amp_core_png.py.
+doc/amp_core_layout.png is drawn from the GDS by layout/picture.py (`make plots`).
 
 ## Floorplan
 
