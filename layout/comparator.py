@@ -281,7 +281,7 @@ draw.rect("metal1", -(PTAP_INNER + 0.5), VSS_RAIL - 0.15, PTAP_INNER + 0.5, VSS_
 draw.hwire("metal2", CLKB_RESET, -CLKB_RISER, CLKB_RISER)
 
 # integration capacitors beside the input rows; the top plate reaches XP through a TopMetal1
-# tab over a Metal5 island inside the bottom plate's outline
+# tab over a Metal5 island beside the bottom plate
 for side in SIDES:
     name = "XCXP" if side < 0 else "XCXN"
     kind, size = SIZES[name]

@@ -9,8 +9,8 @@ is summed at the comparator input. The decimation filter is not part of the IP.
 
 The IP has two parts: the analog top `nilshape` (`cells/nilshape.spice` and the cells below it) and
 the control logic `nilshape_ctrl` (`rtl/nilshape_ctrl.sv`), which drives every phase from the
-clock. The residue amplifier and its bias (amp_core) are drawn and extracted. The DAC, switches,
-loop filter and comparator are schematics with junction areas and estimated wire loads.
+clock. The residue amplifier and its bias (amp_core) and the comparator are drawn and extracted.
+The DAC, switches and loop filter are schematics with junction areas and estimated wire loads.
 
 ## Ports
 
@@ -236,3 +236,10 @@ The residue amplifier's gain at the three corners, with 20 mismatch samples at e
 The drawn amp_core (105 x 80 um).
 
 ![amp_core layout](amp_core_layout.png)
+
+The drawn comparator, 541 um² (17.7 x 30.7 um, comparator.area_um2 of `signoff run
+signoff/comparator.toml`). Its two halves are mirror images about the vertical centre line, and
+its offset without mismatch on the extraction is -0.07 to +0.005 mV over the three corners
+(`doc/notes/comparator_layout.md`).
+
+![comparator layout](comparator_layout.png)
