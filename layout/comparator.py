@@ -44,8 +44,9 @@ def value(text):
     return float(text.rstrip("u"))
 
 
-def params(name):
-    return dict(SIZES[name][1])
+def device(name):
+    kind, size = SIZES[name]
+    return kind, dict(size)
 
 
 def paired(first, second):
@@ -101,6 +102,7 @@ WELL_BOTTOM = -13.0
 TRACK_P, TRACK_N, TRACK_R = -13.6, -14.1, -14.6     # latch crossing and resets
 LN_TOP = -15.0
 LN_BOTTOM = -17.0
+RESET_X_LANDING = -16.0
 VSS_RAIL = -17.5
 CLKB_RESET = -18.0
 DRAIN_LANDING = -18.55
@@ -118,13 +120,13 @@ DUMMY_INNER = 1.53
 X_RISER = 1.33          # XP and XN from the input pair down to the latch
 IN_RISER = 2.1          # INP and INN from the second input row up to the ports
 LATCH_INNER = 0.3
+LATCH_DRAIN = 0.45      # OUTP and OUTN, straight from the PMOS row to the NMOS row
 LATCH_GATE = 0.95
 RESET_INNER, RESET_X_INNER = 2.28, 3.59
 OUT_RISER = 4.2
 CLKB_RISER = 5.6
-NTAP_INNER = 6.0
-PTAP_INNER = 7.8
-NTAP_OUTER = 7.0
+NTAP_INNER, NTAP_MIDDLE, NTAP_OUTER = 6.0, 6.5, 7.0
+PTAP_INNER, PTAP_MIDDLE = 7.8, 8.3
 NAND_INNER = 0.9
 INVERTER_INNER = 2.82
 
@@ -133,11 +135,10 @@ quad_kind, quad_size = paired("XMIP", "XMIN")
 q1 = Mos(draw, quad_kind, quad_size, -QUAD_HALF, Q1_BOTTOM)
 q2 = Mos(draw, quad_kind, quad_size, -QUAD_HALF, Q2_BOTTOM)
 dummy_kind, dummy_size = fingers("XMIP")
-assert abs(q1.activ.width() / 2 - QUAD_HALF) < 1e-6
+assert abs(q1.activ.width() / 2 - QUAD_HALF) < 1e-6 and abs(q1.top - Q1_TOP) < 1e-6 and abs(q2.top - Q2_TOP) < 1e-6
 
 # first row: gates up to the ports, drains down
 for side in SIDES:
-    net = HALF[side]
     _, gates = q1.outward(side)
     x, y = q1.head([gates[0]], up=True)
     draw.via(x, y, 1, 2)
@@ -193,15 +194,14 @@ for row, up in ((q1, True), (q2, False)):
         for stripe in stripes:
             dummy.stripe(stripe, y)
         # the first row's dummies meet the top tap, the second row's the side tap
-        reach = abs(stripes[1]) + 0.08 if up else NTAP_INNER + 0.5
+        reach = abs(stripes[1]) + 0.08 if up else NTAP_MIDDLE
         rect("metal1", side, abs(stripes[0]) - 0.08, y - 0.15, reach, y + 0.15)
         if up:
             draw.rect("metal1", stripes[1] - 0.08, y, stripes[1] + 0.08, 1.5)
 
 # tail: TAIL in the middle, VDDA outside, one strap on both gates
-tail_kind, tail_size = SIZES["XMT"]
-tail = Mos(draw, tail_kind, dict(tail_size), -0.66, T_BOTTOM)
-assert abs(tail.stripes[1]) < 1e-6
+tail = Mos(draw, *device("XMT"), -0.66, T_BOTTOM)
+assert abs(tail.stripes[1]) < 1e-6 and abs(tail.top - T_TOP) < 1e-6
 x, y = tail.head([0, 1], up=False, x=0.0)
 assert abs(y - CLKB_TAIL) < 1e-6
 draw.via(0.0, CLKB_TAIL, 1, 2)
@@ -211,24 +211,21 @@ for side in SIDES:
     tail.stripe(stripes[1], VDDA_TAIL)
     pad(stripes[1], VDDA_TAIL)
     draw.via(stripes[1], VDDA_TAIL, 1, 2)
-    draw.hwire("metal2", VDDA_TAIL, stripes[1], side * (NTAP_INNER + 0.5))
-    draw.via(side * (NTAP_INNER + 0.5), VDDA_TAIL, 1, 2)
+    draw.hwire("metal2", VDDA_TAIL, stripes[1], side * (NTAP_MIDDLE))
+    draw.via(side * (NTAP_MIDDLE), VDDA_TAIL, 1, 2)
     draw.via(side * CLKB_RISER, CLKB_TAIL, 2, 3)
     draw.vwire("metal3", side * CLKB_RISER, CLKB_TAIL, CLKB_RESET)
     draw.via(side * CLKB_RISER, CLKB_RESET, 2, 3)
 
 # latch: PMOS over NMOS, OUTP and the gate of each side on straight Metal1 through the channel
-latch_p = {}
-latch_n = {}
 for side in SIDES:
-    kind, size = SIZES["XMPP"]
-    p = Mos.half(draw, kind, params("XMPP"), LATCH_INNER, LP_BOTTOM, side)
-    kind, size = SIZES["XMNP"]
-    n = Mos.half(draw, kind, params("XMNP"), LATCH_INNER, LN_BOTTOM, side)
-    latch_p[side], latch_n[side] = p, n
+    p = Mos.half(draw, *device("XMPP" if side < 0 else "XMPN"), LATCH_INNER, LP_BOTTOM, side)
+    n = Mos.half(draw, *device("XMNP" if side < 0 else "XMNN"), LATCH_INNER, LN_BOTTOM, side)
     p_stripes, p_gates = p.outward(side)
     n_stripes, n_gates = n.outward(side)
-    assert abs(p_stripes[0] - n_stripes[0]) < 1e-6 and abs(abs(p_stripes[1]) - X_RISER) < 1e-6
+    assert abs(p_stripes[0] - n_stripes[0]) < 1e-6 and abs(p_stripes[0] - side * LATCH_DRAIN) < 1e-6
+    assert abs(p_stripes[1] - side * X_RISER) < 1e-6
+    assert abs(p.top - LP_TOP) < 1e-6 and abs(n.top - LN_TOP) < 1e-6
 
     # XP from the riser onto the outer stripe
     p.stripe(p_stripes[1], XP_LANDING)
@@ -247,50 +244,45 @@ for side in SIDES:
     n.stripe(n_stripes[1], VSS_RAIL)
 
 # OUTP crosses to the right gates on the upper track, OUTN to the left gates on the lower one
-for x_from, x_to, y in ((-0.45, LATCH_GATE, TRACK_P), (0.45, -LATCH_GATE, TRACK_N)):
+for x_from, x_to, y in ((-LATCH_DRAIN, LATCH_GATE, TRACK_P), (LATCH_DRAIN, -LATCH_GATE, TRACK_N)):
     draw.via(x_from, y, 1, 2)
     draw.hwire("metal2", y, x_from, x_to)
     draw.via(x_to, y, 1, 2)
 
 # resets: drains up, sources down to the rail, gates down under the rail to the CLKB track
 for side in SIDES:
-    kind, size = SIZES["XMRP"]
-    reset = Mos.half(draw, kind, params("XMRP"), RESET_INNER, LN_BOTTOM, side)
+    reset = Mos.half(draw, *device("XMRP" if side < 0 else "XMRN"), RESET_INNER, LN_BOTTOM, side)
     stripes, gates = reset.outward(side)
     reset.stripe(stripes[0], TRACK_R)
     pad(stripes[0], TRACK_R)
     draw.via(stripes[0], TRACK_R, 1, 2)
-    draw.via(side * 0.45, TRACK_R, 1, 2)
+    draw.via(side * LATCH_DRAIN, TRACK_R, 1, 2)
     reset.stripe(stripes[1], VSS_RAIL)
     x, y = reset.head(gates, up=False, reach=LN_BOTTOM - CLKB_RESET + 0.15)
     draw.via(x, y, 1, 2)
 
-    kind, size = SIZES["XMRXP"]
-    reset_x = Mos.half(draw, kind, params("XMRXP"), RESET_X_INNER, LN_BOTTOM, side)
+    reset_x = Mos.half(draw, *device("XMRXP" if side < 0 else "XMRXN"), RESET_X_INNER, LN_BOTTOM, side)
     stripes, gates = reset_x.outward(side)
-    reset_x.stripe(stripes[0], -16.0)
-    draw.via(stripes[0], -16.0, 1, 3)
-    draw.vwire("metal3", stripes[0], -16.0, XP_LANDING)
+    reset_x.stripe(stripes[0], RESET_X_LANDING)
+    draw.via(stripes[0], RESET_X_LANDING, 1, 3)
+    draw.vwire("metal3", stripes[0], RESET_X_LANDING, XP_LANDING)
     draw.via(stripes[0], XP_LANDING, 2, 3)
     draw.hwire("metal2", XP_LANDING, side * X_RISER, stripes[0])
     reset_x.stripe(stripes[1], VSS_RAIL)
     x, y = reset_x.head(gates, up=False, reach=LN_BOTTOM - CLKB_RESET + 0.15)
     draw.via(x, y, 1, 2)
 
-draw.rect("metal1", -(PTAP_INNER + 0.5), VSS_RAIL - 0.15, PTAP_INNER + 0.5, VSS_RAIL + 0.15)
+draw.rect("metal1", -(PTAP_MIDDLE), VSS_RAIL - 0.15, PTAP_MIDDLE, VSS_RAIL + 0.15)
 draw.hwire("metal2", CLKB_RESET, -CLKB_RISER, CLKB_RISER)
 
 # integration capacitors beside the input rows; the top plate reaches XP through a TopMetal1
 # tab over a Metal5 island beside the bottom plate
 for side in SIDES:
     name = "XCXP" if side < 0 else "XCXN"
-    kind, size = SIZES[name]
+    kind, size = device(name)
     width = value(size["w"])
     inner = 2.67
-    bottom = -3.2
-    cell = draw.pcell("cmim", **size)
-    left = inner if side > 0 else -inner - width
-    draw.place(cell, left, bottom)
+    draw.place(draw.pcell(kind, **size), side * inner, -3.2, mirror=side < 0)
     tab = 1.55
     rect("topmetal1", side, 0.92, -2.32, inner + 0.02, -0.68)
     draw.square("topvia1", side * tab, -1.5, 0.42)
@@ -301,20 +293,21 @@ for side in SIDES:
     # bottom plate to VSS at the ring
     plate = inner + width + 0.4
     draw.via(side * plate, -1.9, 4, 5)
-    draw.hwire("metal4", -1.9, side * plate, side * (PTAP_INNER + 0.5))
-    draw.via(side * (PTAP_INNER + 0.5), -1.9, 1, 4)
+    draw.hwire("metal4", -1.9, side * plate, side * (PTAP_MIDDLE))
+    draw.via(side * (PTAP_MIDDLE), -1.9, 1, 4)
 
 # output stage: NMOS row over PMOS row, gates joined through the channel between them
 for side in SIDES:
     net = HALF[side]
-    kind, size = paired("XMLN4", "XMLN3")
+    # the left NAND drives DECB from RSTB and DEC, the right one DEC from SETB and DECB
+    kind, size = paired("XMLN4", "XMLN3") if side < 0 else paired("XMLN2", "XMLN1")
     nand_n = Mos.half(draw, kind, size, NAND_INNER, DN_BOTTOM, side)
-    kind, size = paired("XMLP4", "XMLP3")
+    kind, size = paired("XMLP4", "XMLP3") if side < 0 else paired("XMLP2", "XMLP1")
     nand_p = Mos.half(draw, kind, size, NAND_INNER, DP_TOP - value(size["w"]) / 2, side)
-    kind, size = SIZES["XMBN2"]
-    inverter_n = Mos.half(draw, kind, params("XMBN2"), INVERTER_INNER, DN_BOTTOM, side)
-    kind, size = SIZES["XMBP2"]
-    inverter_p = Mos.half(draw, kind, params("XMBP2"), INVERTER_INNER, DP_TOP - value(size["w"]), side)
+    kind, size = device("XMBN2" if side < 0 else "XMBN1")
+    inverter_n = Mos.half(draw, kind, size, INVERTER_INNER, DN_BOTTOM, side)
+    kind, size = device("XMBP2" if side < 0 else "XMBP1")
+    inverter_p = Mos.half(draw, kind, size, INVERTER_INNER, DP_TOP - value(size["w"]), side)
 
     # gate columns: the other half's output, then this half's set or reset, then OUTP or OUTN
     columns = []
@@ -362,7 +355,7 @@ for side in SIDES:
 for side in SIDES:
     riser = side * OUT_RISER
     gate = side * (INVERTER_INNER + 0.405)
-    draw.hwire("metal2", TRACK_R, side * 0.45, riser)
+    draw.hwire("metal2", TRACK_R, side * LATCH_DRAIN, riser)
     draw.via(riser, TRACK_R, 2, 3)
     draw.vwire("metal3", riser, TRACK_R, TRACK_DB)
     draw.via(riser, TRACK_DB, 2, 3)
@@ -377,10 +370,9 @@ for side, y in ((-1, TRACK_DB), (1, TRACK_DE)):
     draw.via(-side * (NAND_INNER + 0.405), y, 1, 2)
 
 # clock inverter on the centre line
-kind, size = SIZES["XMCN"]
-clock_n = Mos(draw, kind, params("XMCN"), -0.405, DN_BOTTOM)
-kind, size = SIZES["XMCP"]
-clock_p = Mos(draw, kind, params("XMCP"), -0.405, DP_TOP - value(size["w"]))
+clock_n = Mos(draw, *device("XMCN"), -0.405, DN_BOTTOM)
+kind, size = device("XMCP")
+clock_p = Mos(draw, kind, size, -0.405, DP_TOP - value(size["w"]))
 x, y_n = clock_n.head([0], up=False)
 x, y_p = clock_p.head([0], up=True)
 draw.rect("metal1", x - 0.15, y_p, x + 0.15, y_n)
@@ -421,7 +413,7 @@ draw.frame("psd", ring.enlarged(0.03, 0.03), 1.06)
 
 # well B takes VDDA from the side taps of the main well
 for side in SIDES:
-    x = side * (NTAP_INNER + 0.5)
+    x = side * (NTAP_MIDDLE)
     draw.via(x, WELL_BOTTOM + 0.6, 1, 3)
     draw.vwire("metal3", x, WELL_BOTTOM + 0.6, NTAP_B + 0.5)
     draw.via(x, NTAP_B + 0.5, 1, 3)
