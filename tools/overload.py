@@ -32,6 +32,8 @@ COLUMNS = [("recovery_error", f"Largest code error from conversion {FIRST_JUDGED
            ("x2_peak_mv", "Largest CINT2 difference (mV)", "{:.0f}"),
            ("comparator_side_low", "Lowest comparator-side node (V)", "{:.3f}"),
            ("comparator_side_high", "Highest comparator-side node (V)", "{:.3f}"),
+           ("comparator_above_supply_mv", "Comparator input above VDDA, most (mV)", "{:.0f}"),
+           ("comparator_above_supply_ns", "Comparator input above VDDA, longest stretch (ns)", "{:.0f}"),
            ("cpu_seconds", "CPU time of the run (s)", "{:.0f}")]
 
 
