@@ -13,14 +13,14 @@ SIZES = {
     "XMCN": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
     "XMCP": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "XMT": ("pmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
-    "XMIP": ("pmos", {"w": "4u", "l": "0.5u", "ng": "2"}),
-    "XMIN": ("pmos", {"w": "4u", "l": "0.5u", "ng": "2"}),
+    "XMIP": ("pmos", {"w": "4u", "l": "1u", "ng": "2"}),
+    "XMIN": ("pmos", {"w": "4u", "l": "1u", "ng": "2"}),
     "XCXP": ("cmim", {"w": "2.55u", "l": "2.55u"}),
     "XCXN": ("cmim", {"w": "2.55u", "l": "2.55u"}),
-    "XMPP": ("pmos", {"w": "1u", "l": "0.5u", "ng": "1"}),
-    "XMPN": ("pmos", {"w": "1u", "l": "0.5u", "ng": "1"}),
-    "XMNP": ("nmos", {"w": "2u", "l": "0.8u", "ng": "1"}),
-    "XMNN": ("nmos", {"w": "2u", "l": "0.8u", "ng": "1"}),
+    "XMPP": ("pmos", {"w": "1.5u", "l": "0.5u", "ng": "1"}),
+    "XMPN": ("pmos", {"w": "1.5u", "l": "0.5u", "ng": "1"}),
+    "XMNP": ("nmos", {"w": "3u", "l": "0.8u", "ng": "1"}),
+    "XMNN": ("nmos", {"w": "3u", "l": "0.8u", "ng": "1"}),
     "XMRP": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "XMRN": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "XMRXP": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
@@ -85,43 +85,52 @@ def pad(x, y):
 
 
 # vertical plan, um from the top of the first input row
+TOP_EDGE = 2.1
+WELL_TOP = 0.5
 Q1_TOP = 0.0
+DRAIN_VIA = -1.75                                   # first row's drains up to the XP and XN risers
 Q1_BOTTOM = -2.0
-TRACK_A, TRACK_B, TRACK_C = -2.4, -2.9, -3.4       # drains of the input pair
-Q2_TOP = -3.8
-Q2_BOTTOM = -5.8
-TRACK_D, TRACK_E = -6.76, -7.26                     # second gates of the input pair
+TRACK_INP, TRACK_INN = -2.3, -3.1                   # gates of the input pair, between the rows
+Q2_TOP = -3.4
+Q2_BOTTOM = -5.4
+SHIELD_UPPER = -5.81                                # VDDA either side of the drain tracks
+TRACK_XP, TRACK_XN = -6.31, -6.81                   # drains of the second input row
+SHIELD_LOWER = -7.31
 T_TOP = -7.7
+CAP_BOTTOM = -9.4                                   # MIM of the integration capacitors, beside the tail
 T_BOTTOM = -9.7
 CLKB_TAIL = -10.11                                  # tail gate strap and its CLKB track
 VDDA_TAIL = -10.7
 XP_LANDING = -11.3
 LP_TOP = -11.6
-LP_BOTTOM = -12.6
-WELL_BOTTOM = -13.0
-TRACK_P, TRACK_N, TRACK_R = -13.6, -14.1, -14.6     # latch crossing and resets
-LN_TOP = -15.0
-LN_BOTTOM = -17.0
-RESET_X_LANDING = -16.0
-VSS_RAIL = -17.5
-CLKB_RESET = -18.0
-DRAIN_LANDING = -18.55
-DN_BOTTOM = -19.6
-TRACK_S, TRACK_DB, TRACK_DE = -20.45, -20.9, -21.35  # output stage gates
-DP_TOP = -22.2
-WELL_B_TOP = -21.8
-LOW_LANDING = -23.6
-NTAP_B = -25.0
-TOP_EDGE, BOTTOM_EDGE = 3.8, -26.8
+LP_BOTTOM = -13.1
+WELL_BOTTOM = -13.5
+TRACK_P, TRACK_N, TRACK_R = -14.1, -14.6, -15.1     # latch crossing and resets
+LN_TOP = -15.5
+LN_BOTTOM = -18.5
+RESET_X_LANDING = -17.5
+VSS_RAIL = -19.0
+CLKB_RESET = -19.5
+DRAIN_LANDING = -20.05
+DN_BOTTOM = -21.1
+TRACK_S, TRACK_DB, TRACK_DE = -21.95, -22.4, -22.85  # output stage gates
+DP_TOP = -23.7
+WELL_B_TOP = -23.3
+LOW_LANDING = -25.1
+NTAP_B = -26.5
+BOTTOM_EDGE = -28.3
 
 # horizontal plan, um from the centre line
-QUAD_HALF = 1.03        # Activ of the input rows
-DUMMY_INNER = 1.53
-X_RISER = 1.33          # XP and XN from the input pair down to the latch
-IN_RISER = 2.1          # INP and INN from the second input row up to the ports
-LATCH_INNER = 0.3
-LATCH_DRAIN = 0.45      # OUTP and OUTN, straight from the PMOS row to the NMOS row
-LATCH_GATE = 0.95
+QUAD_HALF = 1.53        # Activ of the input rows
+DUMMY_INNER = 2.03
+X_RISER = 1.38          # XP and XN on Metal4 over the input rows' drains, down to the latch
+IN_RISER = 0.69         # INP and INN from between the rows up to the ports, over their own gates
+ROW1_HEAD, ROW2_HEAD = 0.41, 1.04                   # gate contacts of the input rows
+HEAD_REACH = 0.45
+STUB = 0.16
+LATCH_INNER = 0.35
+LATCH_DRAIN = 0.5       # OUTP and OUTN, straight from the PMOS row to the NMOS row
+LATCH_GATE = 1.0
 RESET_INNER, RESET_X_INNER = 2.28, 3.59
 OUT_RISER = 4.2
 CLKB_RISER = 5.6
@@ -129,6 +138,9 @@ NTAP_INNER, NTAP_MIDDLE, NTAP_OUTER = 6.0, 6.5, 7.0
 PTAP_INNER, PTAP_MIDDLE = 7.8, 8.3
 NAND_INNER = 0.9
 INVERTER_INNER = 2.82
+CAP_INNER = 2.57
+CAP_TAB = 1.45          # TopVia1 of the top plate; the two tabs keep 1.64 um apart
+SHIELD_REACH = 2.5      # onto the second row's dummy straps
 
 # input pair: a cross-quad of two rows, A B over B A, between dummies tied to VDDA
 quad_kind, quad_size = paired("XMIP", "XMIN")
@@ -136,68 +148,76 @@ q1 = Mos(draw, quad_kind, quad_size, -QUAD_HALF, Q1_BOTTOM)
 q2 = Mos(draw, quad_kind, quad_size, -QUAD_HALF, Q2_BOTTOM)
 dummy_kind, dummy_size = fingers("XMIP")
 assert abs(q1.activ.width() / 2 - QUAD_HALF) < 1e-6 and abs(q1.top - Q1_TOP) < 1e-6 and abs(q2.top - Q2_TOP) < 1e-6
+assert abs(q1.outward(1)[0][1] - X_RISER) < 1e-6, "the drains want to sit under the risers"
 
-# first row: gates up to the ports, drains down
+# Both rows turn their gates into the gap between them, which keeps the INP and INN risers short,
+# and their drains away from it. Every stub runs over both gate tracks with a pad at each, so
+# that INP and INN see the same wiring.
 for side in SIDES:
     _, gates = q1.outward(side)
-    x, y = q1.head([gates[0]], up=True)
-    draw.via(x, y, 1, 2)
-    draw.hwire("metal2", y, x, side * IN_RISER)
-    draw.via(side * IN_RISER, y, 2, 3)
-    stripes, _ = q1.outward(side)
-    q1.stripe(stripes[1], TRACK_A)
-    pad(stripes[1], TRACK_A)
-    draw.via(stripes[1], TRACK_A, 1, 2)
-    draw.hwire("metal2", TRACK_A, stripes[1], side * X_RISER)
-    draw.via(side * X_RISER, TRACK_A, 2, 3)
+    x, y = q1.head([gates[0]], up=False, x=side * ROW1_HEAD, reach=HEAD_REACH, narrow=True)
+    assert abs(y - TRACK_INP) < 1e-6
+    draw.rect("metal1", x - STUB / 2, TRACK_INN, x + STUB / 2, y)
+    pad(x, TRACK_INN)
+    _, gates = q2.outward(side)
+    x, y = q2.head([gates[0]], up=True, x=side * ROW2_HEAD, reach=HEAD_REACH, narrow=True)
+    assert abs(y - TRACK_INN) < 1e-6
+    draw.rect("metal1", x - STUB / 2, y, x + STUB / 2, TRACK_INP)
+    pad(x, TRACK_INP)
 
-# tail node down the centre line, through both rows to the tail device
+# INP (first row left, second row right) on the upper track, INN the other way on the lower one
+for y in (TRACK_INP, TRACK_INN):
+    draw.hwire("metal2", y, -ROW2_HEAD, ROW2_HEAD)
+draw.via(-ROW1_HEAD, TRACK_INP, 1, 2)
+draw.via(ROW2_HEAD, TRACK_INP, 1, 2)
+draw.via(-ROW2_HEAD, TRACK_INN, 1, 2)
+draw.via(ROW1_HEAD, TRACK_INN, 1, 2)
+
+# risers from the lower track, so that each crosses the other net's track once
+for side in SIDES:
+    draw.via(side * IN_RISER, TRACK_INP if side < 0 else TRACK_INN, 2, 3)
+    draw.vwire("metal3", side * IN_RISER, TRACK_INN, TOP_EDGE, end=(0.15, 0))
+
+# tail node down the centre line, through the gap and on to the tail device
 draw.rect("metal1", -0.08, Q2_TOP, 0.08, Q1_BOTTOM)
 draw.rect("metal1", -0.08, T_TOP, 0.08, Q2_BOTTOM)
 
-# second row: drains up, crossing over; gates down, crossing over
+# first row's drains straight up to the risers
 for side in SIDES:
-    stripes, gates = q2.outward(side)
-    x = stripes[1]
-    q2.stripe(x, TRACK_B)
-    pad(x, TRACK_B)
-    pad(x, TRACK_C)
-    gx, gy = q2.head([gates[0]], up=False)
-    draw.rect("metal1", gx - 0.1, TRACK_E, gx + 0.1, gy)
-    pad(gx, TRACK_D)
-    pad(gx, TRACK_E)
+    stripes, _ = q1.outward(side)
+    draw.via(stripes[1], DRAIN_VIA, 1, 4)
+    draw.vwire("metal4", side * X_RISER, DRAIN_VIA, XP_LANDING)
 
-# The drain of XMIP in the second row sits on the right and that of XMIN on the left. XP
-# crosses on the upper track and XN on the lower one; each stub runs the full height and
-# passes under the other's track, so both see the same wiring but for their height.
-for x_from, x_to, y in ((0.88, -X_RISER, TRACK_B), (-0.88, X_RISER, TRACK_C)):
+# The second row's drains come down to two tracks, XP (right) going left on the upper one and
+# XN (left) going right on the lower one. Each stub reaches both tracks with a pad at each.
+for side in SIDES:
+    stripes, _ = q2.outward(side)
+    q2.stripe(stripes[1], TRACK_XN)
+    pad(stripes[1], TRACK_XP)
+    pad(stripes[1], TRACK_XN)
+for x_from, x_to, y in ((X_RISER, -X_RISER, TRACK_XP), (-X_RISER, X_RISER, TRACK_XN)):
     draw.via(x_from, y, 1, 2)
     draw.hwire("metal2", y, x_from, x_to)
-    draw.via(x_to, y, 2, 3)
+    draw.via(x_to, y, 2, 4)
 
-# The gates cross the same way: INP (right) on the upper track, INN (left) on the lower.
-for x_from, x_to, y in ((0.44, -IN_RISER, TRACK_D), (-0.44, IN_RISER, TRACK_E)):
-    draw.via(x_from, y, 1, 2)
-    draw.hwire("metal2", y, x_from, x_to)
-    draw.via(x_to, y, 2, 3)
-
+# The extraction couples a Metal2 track to the next Metal2 shape above or below it, however far,
+# so without shields XP would see INN above and XN the CLKB track below. Both tracks get VDDA at
+# the same spacing instead: the dummies' strap above, and a strap on the tail's outer stripes below.
+draw.hwire("metal2", SHIELD_UPPER, -SHIELD_REACH, SHIELD_REACH)
+draw.hwire("metal2", SHIELD_LOWER, -SHIELD_REACH, SHIELD_REACH)
 for side in SIDES:
-    draw.vwire("metal3", side * IN_RISER, TRACK_D if side < 0 else TRACK_E, TOP_EDGE, end=(0.15, 0))
-    draw.vwire("metal3", side * X_RISER, -1.9, XP_LANDING)
+    draw.via(side * SHIELD_REACH, SHIELD_UPPER, 1, 2)
 
-# dummies: every terminal on VDDA, Metal1 on the side away from the drains
-for row, up in ((q1, True), (q2, False)):
+# dummies: every terminal on VDDA, gates down and Metal1 out to the side taps
+for row in (q1, q2):
     for side in SIDES:
         dummy = Mos.half(draw, dummy_kind, dummy_size, DUMMY_INNER, row.bottom, side)
         stripes, gates = dummy.outward(side)
-        x, y = dummy.head(gates, up=up)
+        x, y = dummy.head(gates, up=False)
         for stripe in stripes:
             dummy.stripe(stripe, y)
-        # the first row's dummies meet the top tap, the second row's the side tap
-        reach = abs(stripes[1]) + 0.08 if up else NTAP_MIDDLE
-        rect("metal1", side, abs(stripes[0]) - 0.08, y - 0.15, reach, y + 0.15)
-        if up:
-            draw.rect("metal1", stripes[1] - 0.08, y, stripes[1] + 0.08, 1.5)
+        rect("metal1", side, abs(stripes[0]) - 0.08, y - 0.15, NTAP_MIDDLE, y + 0.15)
+dummy_outer = DUMMY_INNER + dummy.activ.width()
 
 # tail: TAIL in the middle, VDDA outside, one strap on both gates
 tail = Mos(draw, *device("XMT"), -0.66, T_BOTTOM)
@@ -208,6 +228,8 @@ draw.via(0.0, CLKB_TAIL, 1, 2)
 draw.hwire("metal2", CLKB_TAIL, -CLKB_RISER, CLKB_RISER)
 for side in SIDES:
     stripes, _ = tail.outward(side)
+    tail.stripe(stripes[1], SHIELD_LOWER)
+    draw.via(stripes[1], SHIELD_LOWER, 1, 2)
     tail.stripe(stripes[1], VDDA_TAIL)
     pad(stripes[1], VDDA_TAIL)
     draw.via(stripes[1], VDDA_TAIL, 1, 2)
@@ -229,7 +251,7 @@ for side in SIDES:
 
     # XP from the riser onto the outer stripe
     p.stripe(p_stripes[1], XP_LANDING)
-    draw.via(p_stripes[1], XP_LANDING, 1, 3)
+    draw.via(p_stripes[1], XP_LANDING, 1, 4)
 
     # drain and gate verticals, with a pad wherever a track crosses
     gx, gy_p = p.head([p_gates[0]], up=False, x=side * LATCH_GATE)
@@ -275,26 +297,23 @@ for side in SIDES:
 draw.rect("metal1", -(PTAP_MIDDLE), VSS_RAIL - 0.15, PTAP_MIDDLE, VSS_RAIL + 0.15)
 draw.hwire("metal2", CLKB_RESET, -CLKB_RISER, CLKB_RISER)
 
-# integration capacitors beside the input rows; the top plate reaches XP through a TopMetal1
-# tab over a Metal5 island beside the bottom plate
+# Integration capacitors beside the tail, away from INP and INN. The top plate reaches down to
+# the XP riser through a TopMetal1 tab and a Metal5 island beside the bottom plate.
 for side in SIDES:
     name = "XCXP" if side < 0 else "XCXN"
     kind, size = device(name)
     width = value(size["w"])
-    inner = 2.67
-    draw.place(draw.pcell(kind, **size), side * inner, -3.2, mirror=side < 0)
-    tab = 1.55
-    rect("topmetal1", side, 0.92, -2.32, inner + 0.02, -0.68)
-    draw.square("topvia1", side * tab, -1.5, 0.42)
-    rect("metal5", side, tab - 0.31, -2.2, tab + 0.31, -1.19)
-    draw.via(side * tab, -1.95, 4, 5)
-    rect("metal4", side, X_RISER - 0.2, -2.15, tab + 0.2, -1.75)
-    draw.via(side * X_RISER, -1.95, 3, 4)
+    draw.place(draw.pcell(kind, **size), side * CAP_INNER, CAP_BOTTOM, mirror=side < 0)
+    middle = CAP_BOTTOM + width / 2
+    rect("topmetal1", side, CAP_TAB - 0.63, middle - 0.82, CAP_INNER + 0.02, middle + 0.82)
+    draw.square("topvia1", side * CAP_TAB, middle, 0.42)
+    rect("metal5", side, CAP_TAB - 0.31, middle - 0.8, CAP_TAB + 0.31, middle + 0.31)
+    draw.via(side * X_RISER, middle - 0.55, 4, 5)
     # bottom plate to VSS at the ring
-    plate = inner + width + 0.4
-    draw.via(side * plate, -1.9, 4, 5)
-    draw.hwire("metal4", -1.9, side * plate, side * (PTAP_MIDDLE))
-    draw.via(side * (PTAP_MIDDLE), -1.9, 1, 4)
+    plate = CAP_INNER + width + 0.4
+    draw.via(side * plate, middle, 4, 5)
+    draw.hwire("metal4", middle, side * plate, side * (PTAP_MIDDLE))
+    draw.via(side * (PTAP_MIDDLE), middle, 1, 4)
 
 # output stage: NMOS row over PMOS row, gates joined through the channel between them
 for side in SIDES:
@@ -391,20 +410,18 @@ draw.via(0.7, TRACK_S, 2, 3)
 draw.vwire("metal3", 0.7, TRACK_S, BOTTOM_EDGE, end=(0.15, 0))
 
 # wells, implants and taps
-draw.rect("nwell", -(NTAP_OUTER + 0.24), WELL_BOTTOM, NTAP_OUTER + 0.24, 2.24)
+draw.rect("nwell", -(NTAP_OUTER + 0.24), WELL_BOTTOM, NTAP_OUTER + 0.24, WELL_TOP)
 draw.rect("nwell", -(NTAP_OUTER + 0.24), NTAP_B - 0.24, NTAP_OUTER + 0.24, WELL_B_TOP)
 for row in (q1, q2):
-    draw.rect("psd", -(DUMMY_INNER + 1.18 + 0.18), row.bottom - 0.3, DUMMY_INNER + 1.18 + 0.18, row.top + 0.3)
-draw.rect("psd", -(LATCH_INNER + 1.18 + 0.18), LP_BOTTOM - 0.3, LATCH_INNER + 1.18 + 0.18, LP_TOP + 0.3)
+    draw.rect("psd", -(dummy_outer + 0.18), row.bottom - 0.3, dummy_outer + 0.18, row.top + 0.3)
+latch_outer = LATCH_INNER + p.activ.width()
+draw.rect("psd", -(latch_outer + 0.18), LP_BOTTOM - 0.3, latch_outer + 0.18, LP_TOP + 0.3)
 draw.rect("psd", -(INVERTER_INNER + 0.81 + 0.18), DP_TOP - 1.3, INVERTER_INNER + 0.81 + 0.18, DP_TOP + 0.3)
 
-draw.tap("ntap1", -NTAP_OUTER, 1.0, NTAP_OUTER, 2.0)
 for side in SIDES:
-    rect("nbulay", side, NTAP_INNER - 0.24, WELL_BOTTOM + 0.06, NTAP_OUTER + 0.24, 2.24)
+    rect("nbulay", side, NTAP_INNER - 0.24, WELL_BOTTOM + 0.06, NTAP_OUTER + 0.24, WELL_TOP)
     left = NTAP_INNER if side > 0 else -NTAP_OUTER
-    draw.tap("ntap1", left, WELL_BOTTOM + 0.3, left + 1.0, 0.7)
-    rect("metal1", side, NTAP_INNER + 0.08, 0.5, NTAP_OUTER - 0.08, 1.2)
-draw.rect("nbulay", -(NTAP_OUTER + 0.24), 0.76, NTAP_OUTER + 0.24, 2.24)
+    draw.tap("ntap1", left, WELL_BOTTOM + 0.3, left + 1.0, WELL_TOP - 0.24)
 draw.tap("ntap1", -NTAP_OUTER, NTAP_B, NTAP_OUTER, NTAP_B + 1.0)
 
 ring = pya.DBox(-(PTAP_INNER + 1.0), BOTTOM_EDGE, PTAP_INNER + 1.0, TOP_EDGE)
@@ -422,9 +439,9 @@ for side in SIDES:
 for side in SIDES:
     x = side * IN_RISER
     draw.pin(HALF[side]["IN"], "metal3", x - 0.1, TOP_EDGE - 0.5, x + 0.1, TOP_EDGE)
-draw.via(-4.5, 1.5, 1, 3)
-draw.vwire("metal3", -4.5, 1.5, TOP_EDGE, end=(0.15, 0))
-draw.pin("VDDA", "metal3", -4.6, TOP_EDGE - 0.5, -4.4, TOP_EDGE)
+draw.via(-NTAP_MIDDLE, 0.0, 1, 3)
+draw.vwire("metal3", -NTAP_MIDDLE, 0.0, TOP_EDGE, end=(0.15, 0))
+draw.pin("VDDA", "metal3", -NTAP_MIDDLE - 0.1, TOP_EDGE - 0.5, -NTAP_MIDDLE + 0.1, TOP_EDGE)
 draw.via(4.5, TOP_EDGE - 0.7, 1, 3)
 draw.vwire("metal3", 4.5, TOP_EDGE - 0.7, TOP_EDGE, end=(0.15, 0))
 draw.pin("VSS", "metal3", 4.4, TOP_EDGE - 0.5, 4.6, TOP_EDGE)
@@ -435,8 +452,8 @@ draw.pin("DEC", "metal3", x - 0.1, BOTTOM_EDGE, x + 0.1, BOTTOM_EDGE + 0.5)
 # inner nets that benches probe, named in the top cell
 for side in SIDES:
     draw.label(HALF[side]["OUT"], "metal2", side * 2.0, TRACK_R)
-    draw.label(HALF[side]["X"], "metal3", side * X_RISER, -6.0)
-draw.label("TAIL", "metal1", 0.0, -6.5)
+    draw.label(HALF[side]["X"], "metal4", side * X_RISER, (Q2_TOP + Q2_BOTTOM) / 2)
+draw.label("TAIL", "metal1", 0.0, (Q2_BOTTOM + T_TOP) / 2)
 
 area = ring.width() * ring.height()
 print(f"comparator: {ring.width():.2f} x {ring.height():.2f} um, {area:.0f} um2")

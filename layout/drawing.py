@@ -178,11 +178,16 @@ class Mos:
     def bottom(self):
         return self.activ.bottom
 
-    def head(self, gates, up, x=None, reach=0.56, pad=0.3):
+    def head(self, gates, up, x=None, reach=0.56, pad=0.3, narrow=False):
         # poly from the gate ends out to a contact, and a Metal1 pad over it; returns the pad centre
+        # A narrow head is 0.3 um of poly round the contact, for a long gate whose head would
+        # otherwise add its whole length of poly over the well.
         left = min(self.gates[k][0] for k in gates)
         right = max(self.gates[k][1] for k in gates)
         centre = (left + right) / 2 if x is None else x
+        if narrow:
+            assert left <= centre - 0.15 and centre + 0.15 <= right, "a narrow head must sit on its gate"
+            left, right = centre - 0.15, centre + 0.15
         left, right = min(left, centre - 0.15), max(right, centre + 0.15)
         sign = 1 if up else -1
         edge = self.top if up else self.bottom
