@@ -90,6 +90,7 @@ WELL_TOP = 0.5
 Q1_TOP = 0.0
 DRAIN_VIA = -1.75                                   # first row's drains up to the XP and XN risers
 Q1_BOTTOM = -2.0
+TAIL_UPPER, TAIL_LOWER = -1.0, -4.4                 # TAIL across the gap
 TRACK_INP, TRACK_INN = -2.3, -3.1                   # gates of the input pair, between the rows
 Q2_TOP = -3.4
 Q2_BOTTOM = -5.4
@@ -151,21 +152,23 @@ assert abs(q1.activ.width() / 2 - QUAD_HALF) < 1e-6 and abs(q1.top - Q1_TOP) < 1
 assert abs(q1.outward(1)[0][1] - X_RISER) < 1e-6, "the drains want to sit under the risers"
 
 # Both rows turn their gates into the gap between them, which keeps the INP and INN risers short,
-# and their drains away from it. Every stub runs over both gate tracks with a pad at each, so
-# that INP and INN see the same wiring.
+# and their drains away from it. INP (first row left, second row right) crosses on the upper
+# track and INN on the lower one, so only the right half needs stubs between the tracks. Both
+# tracks span the same width, which keeps them as near XP's drains as XN's.
 for side in SIDES:
     _, gates = q1.outward(side)
     x, y = q1.head([gates[0]], up=False, x=side * ROW1_HEAD, reach=HEAD_REACH, narrow=True)
     assert abs(y - TRACK_INP) < 1e-6
-    draw.rect("metal1", x - STUB / 2, TRACK_INN, x + STUB / 2, y)
-    pad(x, TRACK_INN)
+    if side > 0:
+        draw.rect("metal1", x - STUB / 2, TRACK_INN, x + STUB / 2, y)
+        pad(x, TRACK_INN)
     _, gates = q2.outward(side)
     x, y = q2.head([gates[0]], up=True, x=side * ROW2_HEAD, reach=HEAD_REACH, narrow=True)
     assert abs(y - TRACK_INN) < 1e-6
-    draw.rect("metal1", x - STUB / 2, y, x + STUB / 2, TRACK_INP)
-    pad(x, TRACK_INP)
+    if side > 0:
+        draw.rect("metal1", x - STUB / 2, y, x + STUB / 2, TRACK_INP)
+        pad(x, TRACK_INP)
 
-# INP (first row left, second row right) on the upper track, INN the other way on the lower one
 for y in (TRACK_INP, TRACK_INN):
     draw.hwire("metal2", y, -ROW2_HEAD, ROW2_HEAD)
 draw.via(-ROW1_HEAD, TRACK_INP, 1, 2)
@@ -178,8 +181,10 @@ for side in SIDES:
     draw.via(side * IN_RISER, TRACK_INP if side < 0 else TRACK_INN, 2, 3)
     draw.vwire("metal3", side * IN_RISER, TRACK_INN, TOP_EDGE, end=(0.15, 0))
 
-# tail node down the centre line, through the gap and on to the tail device
-draw.rect("metal1", -0.08, Q2_TOP, 0.08, Q1_BOTTOM)
+# TAIL crosses the gap on Metal4, away from the gate tracks, then runs down the centre line
+for y in (TAIL_UPPER, TAIL_LOWER):
+    draw.via(0.0, y, 1, 4)
+draw.vwire("metal4", 0.0, TAIL_UPPER, TAIL_LOWER)
 draw.rect("metal1", -0.08, T_TOP, 0.08, Q2_BOTTOM)
 
 # first row's drains straight up to the risers
