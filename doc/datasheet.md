@@ -107,8 +107,8 @@ VREF drove 13.5 mA into the forward-biased junctions, which is what the order av
 ## Electrical characteristics
 
 Each figure gives its source: model (M), transistors with amp_core extracted and the other blocks
-on their schematics (E), or schematic only (S). The runs are named in the last column and listed
-below the table. The three columns are the specification's corners: tt (1.2 V, 27 C), ss_cold
+on their schematics (E), the comparator's extracted layout alone (X), or schematic only (S). The
+runs are named in the last column and listed below the table. The three columns are the specification's corners: tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 105 C, fast passives). No trim is applied, so
 offsets and gain errors are untrimmed.
 
@@ -153,7 +153,8 @@ offsets and gain errors are untrimmed.
 | Offset at CRES | no mismatch | 0.13 | -0.05 | 0.27 | mV | E | model |
 | Input noise over the window | estimate from .noise | 72 | 70 | 75 | uV rms | E | model |
 | **Comparator** | | | | | | | |
-| Decision delay | 0.2 mV input, slower decision | 1.0 | 2.3 | 0.7 | ns | S | comparator |
+| Decision delay | 0.2 mV input, slower decision | 4.14 | 9.18 | 3.22 | ns | X | comparator, extracted |
+| Offset of the drawn comparator | no mismatch, the model's fine ramp on the extraction | -0.017 | -0.017 | -0.059 | mV | X | comparator layout |
 | Offset | no mismatch | 0.018 | 0.018 | 0.023 | mV | S | model |
 | Input noise | estimate from .noise over the integration phase, both input devices | 0.63 | 0.46 | 0.94 | mV rms | S | model |
 | **DAC and loop filter** | | | | | | | |
@@ -180,6 +181,8 @@ The runs:
 | adc, model, amp_gain, amp_cm_loop, bias_startup, logic, logic_flow | `signoff run signoff/nilshape.toml` in `.ci/run` on a clean clone | build/signoff/nilshape/spec/table.md and each run's log |
 | amp_gain samples at ss_cold and ff_hot | `signoff sim signoff/nilshape.toml amp_gain --corner tt,ss_cold,ff_hot --out build/runs/amp` (20 samples at each) | its run logs |
 | comparator, dac_settle | `signoff sim signoff/nilshape.toml comparator dac_settle --corner tt,ss_cold,ff_hot` | each run's log |
+| comparator, extracted | `signoff sim signoff/nilshape.toml comparator --corner tt,ss_cold,ff_hot` on commit ebe4b54, the comparator extracted | each run's log, `doc/notes/comparator_layout.md` |
+| comparator layout | `signoff run signoff/comparator.toml` on commit ebe4b54 | build/signoff/comparator/spec/table.md, `doc/notes/comparator_layout.md` |
 | static_inputs | `make static_inputs` | `model/static_error.csv`, `doc/notes/static_inputs.md` |
 | power_up_order | `make power_up_order` | `doc/power_up_order.md` |
 | adc_offset | `make adc_offset` | `doc/adc_offset.md` |
@@ -262,9 +265,9 @@ The drawn amp_core (105 x 80 um).
 
 ![amp_core layout](amp_core_layout.png)
 
-The drawn comparator, 541 um² (17.7 x 30.7 um, comparator.area_um2 of `signoff run
+The drawn comparator, 538 um² (17.7 x 30.5 um, comparator.area_um2 of `signoff run
 signoff/comparator.toml`). Its two halves are mirror images about the vertical centre line, and
-its offset without mismatch on the extraction is -0.07 to +0.005 mV over the three corners
-(`doc/notes/comparator_layout.md`).
+its offset without mismatch on the extraction is -0.059 to -0.017 mV over the three corners. Its
+input wiring carries 2.20 fF on INP and 2.18 fF on INN (`doc/notes/comparator_layout.md`).
 
 ![comparator layout](comparator_layout.png)
