@@ -205,7 +205,7 @@ for x_from, x_to, y in ((X_RISER, -X_RISER, TRACK_XP), (-X_RISER, X_RISER, TRACK
     draw.hwire("metal2", y, x_from, x_to)
     draw.via(x_to, y, 2, 4)
 
-# The extraction couples a Metal2 track to the next Metal2 shape above or below it, however far,
+# The extraction couples a Metal2 track to the next Metal2 shape above or below it, up to 8 um,
 # so without shields XP would see INN above and XN the CLKB track below. Both tracks get VDDA at
 # the same spacing instead: the dummies' strap above, and a strap on the tail's outer stripes below.
 draw.hwire("metal2", SHIELD_UPPER, -SHIELD_REACH, SHIELD_REACH)
