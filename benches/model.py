@@ -15,9 +15,9 @@ from model import blocks, dac, loop, noise, recovery, spectrum, static
 
 DRAWS = 50
 BASE_SEED = 20261219
-# The row comparator_offset_spread holds the comparator's offset to a sigma of 3 mV, so the
+# The row comparator_offset_spread holds the comparator's offset to a sigma of 2.7 mV, so the
 # ramp from rest and after an overload is judged with the offset at 3.5 times that.
-OFFSET_BOUND = 3.5 * 3.0e-3
+OFFSET_BOUND = 3.5 * 2.7e-3
 # prime counts of cycles in the record, from 1 kHz to the band edge; 167 (10.19 kHz) puts
 # the third harmonic at 30.6 kHz, the highest tone whose third harmonic stays in band
 SWEEP_CYCLES = (17, 59, 113, 167, 251, 337, 409, 509)
