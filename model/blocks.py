@@ -662,25 +662,76 @@ def side_limits(env, folder):
 
 # comparator
 
-# A first ramp of 1 mV a decision finds the threshold within a few sigma of the input pair's
-# mismatch, and a second of 0.083 mV a decision around it reads the offset and hysteresis.
-OFFSET_SEARCH = 24e-3
-OFFSET_SPAN = 2e-3
-OFFSET_CYCLES = 48
+# Two threshold searches in one transient, each a bisection: after every test decision the
+# bench moves the input towards the threshold by a step that halves from test to test. Every
+# test follows a decision on a large input of one sign, so the first search always comes from
+# a 1 and the second from a 0, as on the rising and falling ramps that this replaced, and the
+# two thresholds give the offset and the hysteresis. The second search starts where the first
+# ended. The last cycles read the turn time 1 mV either side of the threshold, the median
+# overdrive of those ramps.
+SEARCH_SPAN = 24e-3
+SEARCH_TESTS = 13
+RETURN_SPAN = 2e-3
+RETURN_TESTS = 10
+PRESET = 60e-3
+TURN_OVERDRIVE = 1e-3
+TURN_CYCLES = 4
+# closest tests of opposite decision, at most
+SEARCH_RESOLUTION = 10e-6
 # The latch regenerates in about 0.3 ns, so the largest time step must be a fraction of that:
-# 200 ps stopped the fine ramp at ff_hot with a time step too small, where 100 ps and 50 ps agree
-# on the offset within 1 uV (doc/notes/comparator_ramp_step.md). The coarse ramp only has to land
-# within the fine ramp's span.
-SEARCH_STEP = 100e-12
+# 200 ps stopped a ramp at ff_hot with a time step too small (doc/notes/comparator_ramp_step.md).
 OFFSET_STEP = 50e-12
+# The search value moves 4 ns to 8 ns after the rising clock edge, once DEC has settled, and
+# the input changes between preset and test 10 ns after it, a whole reset phase before the
+# next decision.
+STEP_WINDOW = (4e-9, 8e-9)
+INPUT_CHANGE = 10e-9
+SEARCH_CAPACITANCE = 1e-12
 
 
-def comparator_deck(env, name="comparator", centre=0.0, span=OFFSET_SPAN, step=OFFSET_STEP):
+def search_plan():
+    """The cycles of the search run in order: ("preset", input), ("test", search, step after
+    the decision) or ("turn", overdrive)."""
+    plan = []
+    for search, (span, tests, preset) in enumerate(((SEARCH_SPAN, SEARCH_TESTS, -PRESET),
+                                                    (RETURN_SPAN, RETURN_TESTS, PRESET))):
+        for test in range(tests):
+            plan += [("preset", preset), ("test", search, span / 2 ** (test + 1))]
+    plan += [("turn", TURN_OVERDRIVE * (-1) ** cycle) for cycle in range(TURN_CYCLES)]
+    return plan
+
+
+def search_sources(plan, edge=100e-12):
+    """PWL points of the preset level, the mask of the search value and the step window."""
+    force, mask, window = ["0 0"], ["0 0"], ["0 0"]
+    levels = {"preset": lambda values: (values[0], 0), "test": lambda values: (0, 1),
+              "turn": lambda values: (values[0], 1)}
+    previous = None
+    for cycle, (role, *values) in enumerate(plan):
+        level = levels[role](values)
+        if cycle == 0:
+            force, mask = [f"0 {level[0]:.6e}"], [f"0 {level[1]}"]
+        elif level != previous:
+            change = (cycle - 0.5) * PERIOD + INPUT_CHANGE
+            force += [f"{change:.6e} {previous[0]:.6e}", f"{change + edge:.6e} {level[0]:.6e}"]
+            mask += [f"{change:.6e} {previous[1]}", f"{change + edge:.6e} {level[1]}"]
+        previous = level
+        if role == "test":
+            rising = (cycle + 0.5) * PERIOD
+            first, last = (rising + limit for limit in STEP_WINDOW)
+            window += [f"{first:.6e} 0", f"{first + edge:.6e} {values[1]:.6e}",
+                       f"{last:.6e} {values[1]:.6e}", f"{last + edge:.6e} 0"]
+    return "PWL(" + " ".join(force) + ")", "PWL(" + " ".join(mask) + ")", "PWL(" + " ".join(window) + ")"
+
+
+def comparator_deck(env, plan=None):
     vdd, vddd, vcm = (float(env[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_VCM"))
-    turn = (OFFSET_CYCLES + 1) * PERIOD
-    stop = (2 * OFFSET_CYCLES + 2) * PERIOD
-    low, high = centre - span, centre + span
-    return f"""nilshape comparator decision point, slow ramp up and down
+    plan = search_plan() if plan is None else plan
+    stop = (len(plan) + 0.25) * PERIOD
+    force, mask, window = search_sources(plan)
+    # a window of height h moves the search value by h
+    scale = SEARCH_CAPACITANCE / (STEP_WINDOW[1] - STEP_WINDOW[0])
+    return f"""nilshape comparator thresholds, a bisection from either side
 {header(env, cells=True)}
 VSUPA SUPA 0 {vdd}
 RSUPA SUPA VDDA 1
@@ -690,8 +741,18 @@ VSUPD VDDD 0 {vddd}
 VCLK CLKIN 0 PULSE(0 {vddd} {PERIOD / 2} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
 XBCLK CLK CLKIN VDDD 0 sg13g2_buf_2
 
-* cmpp - cmpn, through the source that CINT2 and the top plates present
-VDIFF DIFF 0 PWL(0 {low:.6e} {PERIOD} {low:.6e} {turn} {high:.6e} {stop} {low:.6e})
+* search value, moved up after a 1 and down after a 0 by the step that WIN carries
+VWIN WIN 0 {window}
+BSTEP 0 SEARCH I={scale:.6e}*v(win)*(v(dec) > {vddd / 2} ? 1 : -1)
+CSEARCH SEARCH 0 {SEARCH_CAPACITANCE}
+RSEARCH SEARCH 0 1e12
+
+* cmpp - cmpn: a preset level, or the search value and the turn cycles' overdrive
+VFORCE FORCE 0 {force}
+VMASK MASK 0 {mask}
+BDIFF DIFF 0 V=v(force) + v(mask)*v(search)
+
+* through the source that CINT2 and the top plates present
 ESRCP SRCP 0 VALUE={{{vcm} + 0.5*v(diff)}}
 ESRCN SRCN 0 VALUE={{{vcm} - 0.5*v(diff)}}
 RSRCP SRCP CMPP 10k
@@ -703,69 +764,75 @@ XCMP CMPN CMPP CLK DECA VDDA 0 comparator
 XDEC DEC DECA VDDD 0 sg13g2_buf_2
 
 .save v(clk) v(deca) v(cmpp) v(cmpn) v(xcmp.outp) v(xcmp.outn) v(vdda)
-.tran {step / 2:.3e} {stop:.6e} 0 {step:.3e}
+.tran {OFFSET_STEP / 2:.3e} {stop:.6e} 0 {OFFSET_STEP:.3e}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(clk) v(deca) v(cmpp) v(cmpn) v(xcmp.outp) v(xcmp.outn) v(vdda)
+wrdata comparator.txt v(clk) v(deca) v(cmpp) v(cmpn) v(xcmp.outp) v(xcmp.outn) v(vdda)
 .endc
 .end
 """
 
 
-def decision_point(time, waves, high):
-    """Offset, hysteresis and turn time of the comparator from its ramp run.
+def search_point(time, waves, high, plan=None):
+    """Offset, hysteresis and turn time of the comparator from its search run.
 
     Each decision is read at the falling clock edge with the input at the rising edge
-    before it. The model decides 1 when cmpp - cmpn + offset < 0, so the offset is minus
-    the mean input at which the decisions change on the two ramps.
+    before it. The model decides 1 when cmpp - cmpn + offset < 0, so a test that decides 1
+    puts the threshold above its input and one that decides 0 below it, and the offset is
+    minus the mean of the two searches' thresholds.
     """
+    plan = search_plan() if plan is None else plan
     rising = measure.crossings(time, waves["v(clk)"], high / 2, rising=True)
     falling = measure.crossings(time, waves["v(clk)"], high / 2, rising=False)
     falling = falling[falling > rising[0]] if len(rising) else falling
     count = min(len(rising), len(falling))
-    if count < 2 * OFFSET_CYCLES:
-        raise BlockError(f"the comparator run has {count} clock cycles, not {2 * OFFSET_CYCLES}")
-    rising, falling = rising[:count], falling[:count]
-    difference = waves["v(cmpp)"] - waves["v(cmpn)"]
-    inputs = np.interp(rising, time, difference)
+    if count < len(plan):
+        raise BlockError(f"the comparator run has {count} clock cycles, not {len(plan)}")
+    rising, falling = rising[:len(plan)], falling[:len(plan)]
+    inputs = np.interp(rising, time, waves["v(cmpp)"] - waves["v(cmpn)"])
     decisions = np.interp(falling, time, waves["v(deca)"]) > high / 2
-    turn = int(np.argmax(inputs))
+
+    for (role, *values), bit in zip(plan, decisions):
+        if role == "preset" and bit != (values[0] < 0):
+            raise BlockError("a preset decision came out the wrong way, see comparator.log")
     thresholds = []
-    for part, leaving in ((slice(0, turn + 1), True), (slice(turn, count), False)):
-        values, bits = inputs[part], decisions[part]
-        changes = np.nonzero(bits[:-1] != bits[1:])[0]
-        if len(changes) == 0 or bits[0] != leaving:
-            raise BlockError("the comparator never changed its decision on a ramp, see comparator.log "
-                             "and comparator_search.log")
-        first = changes[0]
-        thresholds.append((values[first] + values[first + 1]) / 2)
+    for search in (0, 1):
+        tests = [(value, bit) for (role, *values), value, bit in zip(plan, inputs, decisions)
+                 if role == "test" and values[0] == search]
+        under = [value for value, bit in tests if bit]
+        over = [value for value, bit in tests if not bit]
+        if not under or not over:
+            raise BlockError(f"the comparator never changed its decision in search {search + 1}, "
+                             "see comparator.log")
+        low, high_side = max(under), min(over)
+        if abs(high_side - low) > SEARCH_RESOLUTION:
+            raise BlockError(f"search {search + 1} left {abs(high_side - low) * 1e6:.1f} uV between its "
+                             "closest decisions of either sign, see comparator.log")
+        thresholds.append((low + high_side) / 2)
+
     # turn time, from the clock edge to where the winning output turns back up
     upper = np.maximum(waves["v(xcmp.outp)"], waves["v(xcmp.outn)"])
     spans = []
-    for edge, end in zip(rising, falling):
+    for (role, *_), edge, end in zip(plan, rising, falling):
         inside = (time > edge) & (time < end)
         if np.count_nonzero(inside) < 3 or upper[inside].min() > 0.9 * high:
             raise BlockError("the comparator outputs did not fall in a cycle, see comparator.log")
-        spans.append(time[inside][np.argmin(upper[inside])] - edge)
+        if role == "turn":
+            spans.append(time[inside][np.argmin(upper[inside])] - edge)
     return -float(np.mean(thresholds)), float(thresholds[1] - thresholds[0]), float(np.median(spans))
 
 
-def comparator_ramp(env, folder, name, centre, span, step):
-    simulate(folder, name, comparator_deck(env, name, centre, span, step))
+def comparator_offset(env, folder):
+    """Offset, hysteresis and turn time from the two threshold searches."""
+    simulate(folder, "comparator", comparator_deck(env))
     names = ["v(clk)", "v(deca)", "v(cmpp)", "v(cmpn)", "v(xcmp.outp)", "v(xcmp.outn)", "v(vdda)"]
     try:
-        time, waves = measure.read_wrdata(pathlib.Path(folder) / f"{name}.txt", names)
+        time, waves = measure.read_wrdata(pathlib.Path(folder) / "comparator.txt", names)
     except measure.MeasureError as error:
         raise BlockError(str(error)) from error
-    return decision_point(time, waves, float(env["SIGNOFF_VDD"]))
-
-
-def comparator_offset(env, folder):
-    """Offset, hysteresis and turn time from a coarse ramp and a fine one around its threshold."""
-    coarse, _, _ = comparator_ramp(env, folder, "comparator_search", 0.0, OFFSET_SEARCH, SEARCH_STEP)
-    return comparator_ramp(env, folder, "comparator", -coarse, OFFSET_SPAN, OFFSET_STEP)
+    return search_point(time, waves, float(env["SIGNOFF_VDD"]))
 
 
 INTEGRATION_INPUT = 0.2e-3
@@ -1008,7 +1075,7 @@ def parameters(env, folder, static_table=None):
         "a1": f"coefficients.log, {where}", "a2": f"coefficients.log, {where}",
         "k": f"divider.log, {where}",
         "cres": netlist, "cint1": netlist, "cint2": netlist,
-        "comparator_offset": f"comparator_search.log and comparator.log, {where}",
+        "comparator_offset": f"comparator.log, {where}",
         "comparator_noise": f"comparator_integration.log and comparator_drain_noise.log, {where} "
                             "(estimate from .noise)",
         "static_input": f"{table.name}, {corner}", "static_error": f"{table.name}, {corner}",

@@ -291,63 +291,127 @@ class StaticTable(unittest.TestCase):
             static.check_span(inputs, -0.95, 0.95)
 
 
-def comparator_waves(threshold, hysteresis=0.0, turn_time=0.4e-9, high=1.2):
-    """Clock, decision and outputs of a comparator with a known threshold on the ramp run.
+def search_waves(after_one, after_zero=None, turn_time=0.4e-9, high=1.2, plan=None):
+    """Clock, decision, input and outputs of the search run for a comparator of known thresholds.
 
-    The threshold is that of cmpp - cmpn on the rising ramp, moved by hysteresis on the
-    falling one, and the winning output turns back up turn_time after each clock edge.
+    The comparator decides 1 when cmpp - cmpn lies below after_one if its last decision was
+    a 1, or below after_zero if it was a 0, and the bench moves the search value after each
+    test as the deck does. The winning output turns back up turn_time after each clock edge.
     """
-    period, step = 31.25e-9, 0.05e-9
-    cycles = 2 * blocks.OFFSET_CYCLES + 2
-    time = np.arange(0, cycles * period, step)
+    plan = blocks.search_plan() if plan is None else plan
+    after_zero = after_one if after_zero is None else after_zero
+    period, step = blocks.PERIOD, 0.05e-9
+    time = np.arange(0, (len(plan) + 0.25) * period, step)
     phase = np.mod(time, period)
     clock = np.where((phase > period / 2) & (phase < period), high, 0.0)
-    turn = (blocks.OFFSET_CYCLES + 1) * period
-    span = 6e-3
-    ramp = np.interp(time, [0, period, turn, cycles * period], [-span, -span, span, -span])
+    difference = np.zeros_like(time)
     decision = np.zeros_like(time)
     upper = np.full_like(time, high)
-    edges = np.arange(period / 2, cycles * period, period)
-    for number, edge in enumerate(edges):
-        value = float(np.interp(edge, time, ramp))
-        level = threshold + (hysteresis if edge > turn else 0.0)
-        after = time >= edge
-        decision[after] = high if value < level else 0.0
+    value, last = 0.0, True
+    for cycle, (role, *values) in enumerate(plan):
+        level = {"preset": values[0], "test": value, "turn": value + values[0]}[role]
+        edge = (cycle + 0.5) * period
+        change = (cycle - 0.5) * period + blocks.INPUT_CHANGE
+        difference[time >= change] = level
+        last = level < (after_one if last else after_zero)
+        decision[time >= edge + 1e-9] = high if last else 0.0
         falling = (time >= edge) & (time < edge + turn_time)
         upper[falling] = high - (time[falling] - edge) / turn_time * 0.6 * high
         rising = (time >= edge + turn_time) & (time < edge + period / 2)
         upper[rising] = np.minimum(high, 0.4 * high + (time[rising] - edge - turn_time) / 1e-9 * high)
-    waves = {"v(clk)": clock, "v(deca)": decision, "v(cmpp)": ramp / 2, "v(cmpn)": -ramp / 2,
+        if role == "test":
+            value += values[1] if last else -values[1]
+    waves = {"v(clk)": clock, "v(deca)": decision, "v(cmpp)": difference / 2, "v(cmpn)": -difference / 2,
              "v(xcmp.outp)": upper, "v(xcmp.outn)": np.zeros_like(time)}
     return time, waves
 
 
+def pwl_points(text):
+    numbers = [float(value) for value in text[text.index("(") + 1:text.rindex(")")].split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
 class Comparator(unittest.TestCase):
     def test_known_threshold_of_either_sign(self):
-        for threshold in (0.8e-3, -1.3e-3):
-            time, waves = comparator_waves(threshold)
-            offset, hysteresis, integration = blocks.decision_point(time, waves, 1.2)
-            self.assertAlmostEqual(offset, -threshold, delta=0.2e-3)
-            self.assertAlmostEqual(hysteresis, 0.0, delta=0.3e-3)
-            self.assertAlmostEqual(integration, 0.4e-9, delta=0.1e-9)
+        for threshold in (7.3e-3, -15.1e-3, 0.0):
+            offset, hysteresis, turn = blocks.search_point(*search_waves(threshold), 1.2)
+            self.assertAlmostEqual(offset, -threshold, delta=5e-6)
+            self.assertAlmostEqual(hysteresis, 0.0, delta=10e-6)
+            self.assertAlmostEqual(turn, 0.4e-9, delta=0.1e-9)
 
-    def test_hysteresis_sign(self):
-        time, waves = comparator_waves(0.0, hysteresis=2e-3)
-        _, hysteresis, _ = blocks.decision_point(time, waves, 1.2)
-        self.assertAlmostEqual(hysteresis, 2e-3, delta=0.3e-3)
+    def test_hysteresis_of_either_sign(self):
+        for after_zero, expected in ((1.5e-3, 0.5e-3), (0.7e-3, -0.3e-3)):
+            offset, hysteresis, _ = blocks.search_point(*search_waves(1e-3, after_zero), 1.2)
+            self.assertAlmostEqual(hysteresis, expected, delta=10e-6)
+            self.assertAlmostEqual(offset, -(1e-3 + after_zero) / 2, delta=5e-6)
+
+    def test_turn_time_is_read_at_the_turn_cycles(self):
+        _, _, turn = blocks.search_point(*search_waves(2e-3, turn_time=0.9e-9), 1.2)
+        self.assertAlmostEqual(turn, 0.9e-9, delta=0.1e-9)
+
+    def test_threshold_outside_the_span_fails(self):
+        for threshold in (30e-3, -30e-3):
+            with self.assertRaises(blocks.BlockError):
+                blocks.search_point(*search_waves(threshold), 1.2)
+
+    def test_hysteresis_beyond_the_second_search_fails(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.search_point(*search_waves(1e-3, 4e-3), 1.2)
 
     def test_stuck_decision_fails(self):
-        time, waves = comparator_waves(0.0)
+        time, waves = search_waves(0.0)
         waves["v(deca)"] = np.full_like(time, 1.2)
         with self.assertRaises(blocks.BlockError):
-            blocks.decision_point(time, waves, 1.2)
+            blocks.search_point(time, waves, 1.2)
 
-    def test_outputs_that_never_fall_fail(self):
-        time, waves = comparator_waves(0.0)
-        waves["v(xcmp.outp)"] = np.full_like(time, 1.2)
-        waves["v(xcmp.outn)"] = np.full_like(time, 1.2)
+    def test_preset_that_came_out_wrong_fails(self):
+        plan = blocks.search_plan()
+        time, waves = search_waves(0.0)
+        first = next(cycle for cycle, (role, *_) in enumerate(plan) if role == "preset")
+        edge = (first + 0.5) * blocks.PERIOD
+        waves["v(deca)"][(time > edge + 1e-9) & (time < edge + blocks.PERIOD)] = 0.0
         with self.assertRaises(blocks.BlockError):
-            blocks.decision_point(time, waves, 1.2)
+            blocks.search_point(time, waves, 1.2)
+
+    def test_search_that_does_not_close_fails(self):
+        plan = [(role, values[0], 1e-3) if role == "test" else (role, *values)
+                for role, *values in blocks.search_plan()]
+        with self.assertRaises(blocks.BlockError):
+            blocks.search_point(*search_waves(0.3e-3, plan=plan), 1.2, plan=plan)
+
+    def test_short_run_or_outputs_that_never_fall_fail(self):
+        time, waves = search_waves(0.0)
+        short = time < 20 * blocks.PERIOD
+        with self.assertRaises(blocks.BlockError):
+            blocks.search_point(time[short], {name: wave[short] for name, wave in waves.items()}, 1.2)
+        waves["v(xcmp.outp)"] = np.full_like(time, 1.2)
+        with self.assertRaises(blocks.BlockError):
+            blocks.search_point(time, waves, 1.2)
+
+    def test_each_window_moves_the_search_value_by_its_step(self):
+        plan = blocks.search_plan()
+        force, mask, window = blocks.search_sources(plan)
+        time, height = pwl_points(window)
+        width = blocks.STEP_WINDOW[1] - blocks.STEP_WINDOW[0]
+        scale = blocks.SEARCH_CAPACITANCE / width
+        steps = [values[1] for role, *values in plan if role == "test"]
+        moves = []
+        for cycle, (role, *values) in enumerate(plan):
+            if role != "test":
+                continue
+            edge = (cycle + 0.5) * blocks.PERIOD
+            inside = (time >= edge) & (time <= edge + blocks.PERIOD / 2)
+            moves.append(scale * np.trapezoid(height[inside], time[inside]) / blocks.SEARCH_CAPACITANCE)
+        np.testing.assert_allclose(moves, steps, rtol=1e-6)
+        self.assertAlmostEqual(steps[0], blocks.SEARCH_SPAN / 2)
+
+    def test_input_changes_between_the_window_and_the_next_decision(self):
+        force, mask, _ = blocks.search_sources(blocks.search_plan())
+        for text in (force, mask):
+            time, _ = pwl_points(text)
+            phase = np.mod(time[1:] - blocks.PERIOD / 2, blocks.PERIOD)
+            self.assertTrue(np.all(phase > blocks.STEP_WINDOW[1]))
+            self.assertTrue(np.all(phase < blocks.PERIOD - 10e-9))
 
 
 class Netlist(unittest.TestCase):
