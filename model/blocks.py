@@ -439,7 +439,9 @@ def amp_swing_deck(env, frames):
     return f"""nilshape residue amplifier swing, loop filter at the converter's phases
 {header(env, cells=True)}
 
-* Settings of the adc bench. Against the block benches' own they moved CRES by 0.2% at most.
+* Tolerances of the adc bench, and a 5 ns step limit where it has 2 ns. Against the block
+* benches' own tolerances and against 2 ns each moved CRES by 0.2% at most, and the longer
+* limit takes 40% of the time points off the quiet stretches of each frame.
 .option reltol=1e-3 method=trap vntol=1e-5 abstol=1e-11
 
 * supplies
@@ -486,7 +488,7 @@ XWON OUTN 0 cparasitic c=2f
 .nodeset v(xdut.vbp)={vdd - 0.45} v(outp)={vcm} v(outn)={vcm}
 
 .save v(topp) v(topn) v(xlf.rap) v(xlf.ran)
-.tran 0.5n {(len(frames) + 1) * frame:.5e} 0 2n
+.tran 0.5n {(len(frames) + 1) * frame:.5e} 0 5n
 .control
 run
 let residue = v(topp) - v(topn)
@@ -626,7 +628,7 @@ XLF TOPP TOPN CMPP CMPN AMPP AMPN AMPEN RESRST INT1 INT2 LFRST VDDA 0 loopfilter
 XCMP CMPN CMPP CLKLOW DECA VDDA 0 comparator
 
 .save v(topp) v(topn) v(cmpp) v(cmpn)
-.tran 0.5n {(SIDE_FRAMES + 1) * frame:.5e} 0 2n
+.tran 0.5n {(SIDE_FRAMES + 1) * frame:.5e} 0 5n
 .control
 run
 meas tran pushed_low min v(cmpp) from={hold:.5e} to={end:.5e}
