@@ -63,11 +63,27 @@ flow: setup
 check: setup all
 	python3 -m unittest discover -s tests -t . -v
 
-# tests, then every configuration in signoff/ whole, then the open items
-test: check
-	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config || status=1; done; \
-	$(MAKE) --no-print-directory pending; exit $$status
+# CI: every configuration in signoff/ whole and the own tests, side by side, then the open items.
+# The whole-converter runs of $(CONFIG) set the length of CI, so the other configurations take
+# fewer cores and the own tests one.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG_JOBS ?= 5
+SIDE_JOBS ?= 2
+
+test: setup all
+	@rm -rf build/test && mkdir -p build/test
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=$$([ $$config = $(CONFIG) ] && echo $(CONFIG_JOBS) || echo $(SIDE_JOBS)); \
+	  ( signoff run $$config -j $$jobs > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; \
+	python3 -m unittest discover -s tests -t . -v > build/test/tests.log 2>&1; echo $$? > build/test/tests.status; \
+	wait; \
+	status=0; \
+	for name in tests $(basename $(notdir $(CONFIGS))); do \
+	  echo "== $$name"; cat build/test/$$name.log; [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
