@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from benches import measure
+from benches import measure, netlist
 from model import blocks, loop, static
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -90,8 +90,9 @@ def clock(vddd):
 XCLKB CLKB CLKSRC VDDD VSS sg13g2_buf_2"""
 
 
-def deck(env, vvp, stop, offset=0.0):
+def deck(env, vvp, stop, offset=0.0, cells=None):
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
+    cells = cells or env["SIGNOFF_NETLIST"]
     vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
     lsb = 2 * vref / UNITS
     slope = RAMP_LSB * lsb / ((CONVERSIONS - 1) * CYCLES * PERIOD)
@@ -107,7 +108,7 @@ def deck(env, vvp, stop, offset=0.0):
     saves = " ".join(PROBES.values())
     return f"""nilshape whole converter, 8 LSB ramp
 .include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
+.include {cells}
 .include {stdcells}
 
 * A looser reltol than the block benches halves the time points, and trapezoidal integration,
@@ -174,7 +175,14 @@ def main():
     vvp = compile_logic(folder)
     spiceinit(folder)
     stop = RESET_END + (CONVERSIONS + 1) * CYCLES * PERIOD + 4 * PERIOD
-    time, waves, cpu, params = transient_beside_model(folder, "adc", deck(env, vvp, stop, args.offset),
+    # The extraction gives each finger of amp_core a transistor of its own. Merged into one
+    # instance with m set, they leave 47 of the deck's 529 transistors out of every evaluation
+    # and the same result.
+    try:
+        cells = netlist.corner_netlist(env, folder)
+    except netlist.NetlistError as error:
+        sys.exit(f"adc: {error}")
+    time, waves, cpu, params = transient_beside_model(folder, "adc", deck(env, vvp, stop, args.offset, cells),
                                                       PROBES, stop)
     report(env, time, waves, cpu, params)
 

@@ -9,6 +9,7 @@ import subprocess
 import numpy as np
 
 from benches import measure
+from benches.netlist import NetlistError, corner_netlist
 from model import loop, noise, static
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -1027,6 +1028,12 @@ def parameters(env, folder, static_table=None):
     """Every block run at this corner, and the model's parameters from them."""
     folder = pathlib.Path(folder)
     corner = where = env["SIGNOFF_CORNER"]
+
+    # parallel fingers of the extraction as one instance each, where no mismatch is drawn
+    try:
+        env = dict(env, SIGNOFF_NETLIST=str(corner_netlist(env, folder)))
+    except NetlistError as error:
+        raise BlockError(str(error)) from error
 
     table = pathlib.Path(static_table) if static_table else static.TABLE
     try:
