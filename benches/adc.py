@@ -4,6 +4,7 @@ and the model on the same ramp with parameters from its own block runs."""
 import argparse
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -85,12 +86,47 @@ RSUPCM SUPCM VCM 100"""
 
 
 def clock(vddd):
-    """The bench clock, 100 ps edges into a kit buffer on VDDD."""
+    """The bench clock, 100 ps edges into a kit buffer on VDDD, and its bridge into the logic."""
     return f"""VCLK CLKSRC 0 PULSE(0 {vddd} {PERIOD / 2} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
-XCLKB CLKB CLKSRC VDDD VSS sg13g2_buf_2"""
+XCLKB CLKB CLKSRC VDDD VSS sg13g2_buf_2
+actrl_clk [CLKB] [ctrl_clk] ctrl_adc"""
 
 
-def deck(env, vvp, stop, offset=0.0, cells=None):
+# The clock only reaches the logic, so the adc bench gives it as events, at the times the
+# buffered clock above reached the logic, and every phase stays where it was.
+CLOCK_DELAY = 220e-12
+# Each event follows a breakpoint, so that the step across it stays short. Icarus cannot go
+# back in time, and after a rejected step across a clock event d_cosim prints a time reversal
+# and the logic runs ahead of the analog solution.
+CLOCK_LEAD = 100e-12
+
+
+def clock_events(stop):
+    """Times at which the clock's edges reach the logic up to stop, a rising edge first."""
+    count = int((stop - PERIOD / 2 - CLOCK_DELAY) // (PERIOD / 2)) + 1
+    return PERIOD / 2 + CLOCK_DELAY + np.arange(max(count, 0)) * PERIOD / 2
+
+
+def digital_clock(folder, stop):
+    """The bench clock as events into the logic, written to clock.txt, and the breakpoints ahead of them."""
+    events = clock_events(stop)
+    states = ["0 0s"] + [f"{time:.6e} {'0s' if index % 2 else '1s'}" for index, time in enumerate(events)]
+    (pathlib.Path(folder) / "clock.txt").write_text("\n".join(states) + "\n")
+    points = ["0 0"] + [f"{time - CLOCK_LEAD:.6e} {index % 2}" for index, time in enumerate(events)]
+    rows = "\n+ ".join(" ".join(points[start:start + 8]) for start in range(0, len(points), 8))
+    return f"""actrl_clk [ctrl_clk] ctrl_clock
+.model ctrl_clock d_source(input_file="{pathlib.Path(folder) / 'clock.txt'}")
+VSTEP STEP 0 PWL({rows})
+RSTEP STEP 0 1meg"""
+
+
+def time_reversal(log):
+    """The first time reversal that d_cosim reported in an ngspice log, or None."""
+    match = re.search(r"^Error: time reversal \((\S+)\) in Icarus", log, re.M)
+    return match.group(1) if match else None
+
+
+def deck(env, vvp, stop, folder, offset=0.0, cells=None):
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     cells = cells or env["SIGNOFF_NETLIST"]
     vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
@@ -127,7 +163,7 @@ VINDN SRCN 0 PWL(0 {vcm - low / 2} {stop} {vcm - high / 2})
 RINN SRCN VINN 50
 
 * clock and reset
-{clock(vddd)}
+{digital_clock(folder, stop)}
 VRST RST_N 0 PWL(0 0 {RESET_END} 0 {RESET_END + 100e-12} {vddd})
 
 {logic}
@@ -147,11 +183,27 @@ def transient(saves, stop, step_limit):
 .tran 0.5n {stop} 0 {step_limit}
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt {saves}
 .endc
 .end"""
+
+
+COST = {"time_points": "Accepted timepoints", "rejected_points": "Rejected timepoints",
+        "iterations": "Transient iterations"}
+
+
+def transient_cost(log):
+    """Accepted and rejected time points and Newton iterations of the transient, from rusage all."""
+    cost = {}
+    for name, label in COST.items():
+        found = re.findall(rf"^{label}\s*=\s*(\d+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise measure.MeasureError(f"ngspice printed {label} {len(found)} times, not once")
+        cost[name] = int(found[0])
+    return cost
 
 
 def model_parameters(folder, bench="adc"):
@@ -182,9 +234,13 @@ def main():
         cells = netlist.corner_netlist(env, folder)
     except netlist.NetlistError as error:
         sys.exit(f"adc: {error}")
-    time, waves, cpu, params = transient_beside_model(folder, "adc", deck(env, vvp, stop, args.offset, cells),
+    time, waves, cpu, params = transient_beside_model(folder, "adc", deck(env, vvp, stop, folder, args.offset, cells),
                                                       PROBES, stop)
-    report(env, time, waves, cpu, params)
+    try:
+        cost = transient_cost((folder / "ngspice.log").read_text())
+    except measure.MeasureError as error:
+        sys.exit(f"adc: {error}")
+    report(env, time, waves, cpu, params, cost)
 
 
 def transient_beside_model(folder, name, text, probes, stop):
@@ -205,9 +261,13 @@ def transient_beside_model(folder, name, text, probes, stop):
 
     returncode = transient.wait()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = (folder / "ngspice.log").read_text()
     if returncode != 0:
-        print((folder / "ngspice.log").read_text()[-3000:])
+        print(log[-3000:])
         sys.exit(f"{name}: ngspice failed, see ngspice.log")
+    reversal = time_reversal(log)
+    if reversal:
+        sys.exit(f"{name}: the logic ran ahead of the analog solution ({reversal} s), see ngspice.log")
     try:
         time, columns = measure.read_wrdata(folder / "waves.txt", list(probes.values()))
     except measure.MeasureError as error:
@@ -217,7 +277,7 @@ def transient_beside_model(folder, name, text, probes, stop):
     return time, {label: columns[probe] for label, probe in probes.items()}, cpu.ru_utime + cpu.ru_stime, params
 
 
-def report(env, time, waves, cpu_seconds, params):
+def report(env, time, waves, cpu_seconds, params, cost=None):
     vddd, vref = float(env["SIGNOFF_VDDD"]), float(env["SIGNOFF_VREF"])
     lsb = 2 * vref / UNITS
     codes = measure.read_codes(time, waves["valid"], [waves[name] for name in CODE_BITS], vddd)
@@ -273,6 +333,8 @@ def report(env, time, waves, cpu_seconds, params):
     print(f"model_gain = {params.gain:.3f}")
     print(f"model_rms_error = {measure.rms_difference(free, codes):.3f}")
     print(f"model_one_step_error = {measure.rms_difference(one_step, codes):.3f}")
+    for name, value in (cost or {}).items():
+        print(f"{name} = {value}")
     print(f"cpu_seconds = {cpu_seconds:.1f}")
 
 

@@ -3,8 +3,8 @@
 * Inputs
 * The thresholds sit together at mid-supply so that a slow edge never
 * reaches Icarus as an unknown, which it would count as a clock edge.
+* The bench drives ctrl_clk itself.
 xctrl_dec ctrl_dec_v DEC VDDD VSS sg13g2_buf_2
-actrl_clk [CLKB] [ctrl_clk] ctrl_adc
 actrl_rst_n [RST_N] [ctrl_rst_n] ctrl_adc
 actrl_dec [ctrl_dec_v] [ctrl_dec] ctrl_adc
 .model ctrl_adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
