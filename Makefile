@@ -64,10 +64,11 @@ check: setup all
 	python3 -m unittest discover -s tests -t . -v
 
 # CI: every configuration in signoff/ whole and the own tests, side by side, then the open items.
-# The whole-converter runs of $(CONFIG) set the length of CI, so the other configurations take
-# fewer cores and the own tests one.
+# The three whole-converter runs of $(CONFIG) set the length of CI, and its other benches need
+# the five other cores to end before them (doc/notes/ci_time.md), so the other configurations
+# take two more and the own tests one for their first minute or two.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CONFIG_JOBS ?= 5
+CONFIG_JOBS ?= 8
 SIDE_JOBS ?= 2
 
 test: setup all
