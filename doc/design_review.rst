@@ -450,8 +450,9 @@ Changes made for the first full release's review
        model and every row it serves gave no value there in CI. Its largest step, 200 ps, was
        about the latch's regeneration time.
      - serious
-     - The coarse ramp takes 100 ps and the fine ramp 50 ps as their largest step, which agree
-       on the offset within 1 uV (``doc/notes/comparator_ramp_step.md``).
+     - The coarse ramp took 100 ps and the fine ramp 50 ps as their largest step, which agree
+       on the offset within 1 uV (``doc/notes/comparator_ramp_step.md``). The threshold searches
+       that replaced them keep 50 ps (``doc/notes/ci_time.md``).
      - ``model`` bench at every corner in CI.
 
 Found by the reruns of the records

@@ -32,3 +32,6 @@ finer ones do not show.
 The fine ramp now takes 50 ps as its largest step and the coarse ramp, which only has to land
 within the fine ramp's ±2 mV, 100 ps (model/blocks.py, SEARCH_STEP and OFFSET_STEP). The
 comparator run costs about 100 CPU seconds a corner instead of 40.
+
+The two ramps have since given way to two threshold searches in one run at the same 50 ps limit
+(`model.md`, `ci_time.md`).

@@ -52,9 +52,26 @@ Each block run writes its deck (`NAME.sp`) and log (`NAME.log`) in the bench's r
 | Amplifier swing and linear range | amp_swing, amp_gain | CRES against the residue for 24 bottom-plate steps of 4 mV to 1 V of either sign, and the range within 1% of the run's small-signal line |
 | Comparator-side limits | side | each node one period after an overload's start move, with the loop filter charged |
 | Amplifier noise | amp_noise | .noise of the enabled amplifier with the loop filter, input-referred |
-| Comparator offset | comparator_search, comparator | 32 MHz clock, an input ramp of 1 mV a decision up and down through +-24 mV, then one of 0.083 mV a decision through +-2 mV around the first threshold. Under mismatch the input pair's offset passed the earlier +-6 mV ramp in one sample of three |
+| Comparator offset | comparator | 32 MHz clock and two bisections in one transient (below) |
 | Comparator noise | comparator_integration, comparator_drain_noise | .noise of the input device's drain current at 17 bias points of a decision at 0.2 mV, integrated over the window up to where a cross-coupled PMOS turns on |
 | Static error | model/static_error.csv | the corner's rows, interpolated |
+
+The comparator run looks for the input at which the decision changes, once coming from a 1 and
+once from a 0, as a ramp up and a ramp down would. Every test decision follows a preset decision
+on -60 mV (first search) or +60 mV (second search), and after each test a current into a bench
+capacitor moves the input towards the threshold by half the step before. The first search makes
+13 tests from zero with a first step of 12 mV, so it reaches ±24 mV (under mismatch the input
+pair's offset passed ±6 mV in one sample of three). The second makes 10 from where the first
+ended, with a first step of 1 mV. The closest tests of opposite decision must lie within 10 uV
+of each other, and they end 3.9 and 5.9 uV apart. The offset is minus the mean of the two thresholds and the
+hysteresis their difference. Four more cycles, 1 mV either side of the second threshold, give the
+turn time. The run replaced a coarse ramp of 1 mV a decision and a fine one of 0.083 mV a
+decision, which took three times the time points (`ci_time.md`).
+
+Parallel fingers of the extracted amp_core are merged into one instance with m set for every
+block run at a corner (`benches/netlist.py`), which leaves the results as they were and takes about
+a third off the runs that hold the amplifier. Under mismatch the netlist is used as extracted,
+because the copies of one instance share a single draw.
 
 Device capacitance on the top plates (switch junctions, amplifier gates) is not counted, because the attenuation is read from the netlist's capacitors. It only scales how the comparator offset and noise refer to the input.
 
@@ -131,7 +148,7 @@ The comparator's estimate rests on these figures, which the bench prints with th
 | Integral of gm over the window (fF) | 35.0 | 63.4 | 20.2 | comparator_drain_noise |
 | White drain noise of one input device, window average (pA/sqrt(Hz)) | 1.31 | 0.98 | 1.55 | comparator_drain_noise |
 | gamma of that noise against 4kT gm | 0.82 | 1.02 | 0.85 | comparator_drain_noise |
-| Clock edge to the winning output's turn (ns) | 0.384 | 0.866 | 0.216 | comparator (ramp run) |
+| Clock edge to the winning output's turn (ns) | 0.384 | 0.866 | 0.216 | comparator (the ramp run of that time) |
 
 The window is shortest at ff_hot, where the PMOS threshold is lowest (0.31 V against 0.42 V at tt
 and 0.53 V at ss_cold), so the estimate is largest there.
@@ -152,7 +169,7 @@ zero in the same `parameters.json`, the model's draws give 86.76, 87.17 and 82.5
 and ff_hot. At ff_hot the static error table holds the figure to 82.3 dB (85.7 dB with the table
 zeroed in the same way). mismatch_cost grows because the figure without mismatch rose. With the
 swing runs the bench takes about 190 CPU seconds a corner (the whole `signoff sim` call), of which
-the draws take about 18 and the two comparator noise runs about 9. With the finer steps of the comparator's offset ramps (`comparator_ramp_step.md`) it took 236 to 267 CPU seconds a corner in CI. Since the static table was taken
+the draws take about 18 and the two comparator noise runs about 9. With the finer steps of the comparator's offset ramps (`comparator_ramp_step.md`) it took 236 to 267 CPU seconds a corner in CI. The threshold searches, the longer step limits of the swing, side and gain runs and the merged fingers of amp_core bring it to 95 to 108 (`ci_time.md`). Since the static table was taken
 with the loop running and 5 um top-plate switches, the figure without mismatch at ff_hot is 84.5 dB.
 
 With CINT1 drawn at the size of CRES (`tests/faults/cint1_small.patch`) the coefficient run reads
