@@ -50,7 +50,7 @@ would stay near the floor of one transient, about 24 minutes.
 The model's block runs were made nine times in a CI run: by the `model` bench at each corner,
 beside each `adc` transient (they give the model's codes on the same ramp) and by the cint1_small
 fault, which reruns the `model` bench at three corners after the rows. Benches share no results,
-so each keeps its own runs, and the runs had to get cheaper instead. Four changes did that.
+so each keeps its own runs, and the runs had to get cheaper instead. Three changes did that.
 
 The comparator's thresholds are found by two bisections in one transient (`model.md`), in place
 of a coarse ramp of 1 mV a decision and a fine one of 0.083 mV a decision around the coarse
