@@ -217,6 +217,10 @@ parameters of the block runs of its own code.
 | Noise shaping, filter error (%) | 1.99 | 2.07 | 2.14 | 1.93 | 2.47 | 2.42 |
 | Analog power (uW) | 17.16 | 17.16 | 17.44 | 17.44 | 17.77 | 17.77 |
 
+The bench itself, `signoff sim signoff/nilshape.toml adc --corner tt`, then ran the deck now in
+21 minutes of wall time at a load of 8 to 16, with the same time points, iterations and figures
+as the run above and every row of the adc bench met. Its cpu_seconds read 1,334.
+
 The percentages are of the largest value of each state in the run. CRES and CINT1 values below
 2.5 mV move by up to 6 uV, which is more than 0.2% of their own size. The codes at tt are those
 of the README's run. The `adc` bench's cpu_seconds adds the block runs beside the transient to
