@@ -228,7 +228,7 @@ def main():
     spiceinit(folder)
     stop = RESET_END + (CONVERSIONS + 1) * CYCLES * PERIOD + 4 * PERIOD
     # The extraction gives each finger of amp_core a transistor of its own. Merged into one
-    # instance with m set, they leave 47 of the deck's 529 transistors out of every evaluation
+    # instance with m set, they leave 47 of the deck's 525 transistors out of every evaluation
     # and the same result.
     try:
         cells = netlist.corner_netlist(env, folder)
