@@ -692,11 +692,12 @@ SEARCH_RESOLUTION = 10e-6
 # The latch regenerates in about 0.3 ns, so the largest time step must be a fraction of that:
 # 200 ps stopped a ramp at ff_hot with a time step too small (doc/notes/comparator_ramp_step.md).
 OFFSET_STEP = 50e-12
-# The search value moves 4 ns to 8 ns after the rising clock edge, once DEC has settled, and
-# the input changes between preset and test 10 ns after it, a whole reset phase before the
-# next decision.
-STEP_WINDOW = (4e-9, 8e-9)
-INPUT_CHANGE = 10e-9
+# The search value moves and the input changes between preset and test just after the clock
+# falls, when the latch holds DEC: a decision near the threshold takes up to 10 ns at ss_cold.
+# The 15 ns left before the next rising edge settle a 60 mV change through 10 kohm and 150 fF
+# to a few microvolts.
+STEP_WINDOW = (16e-9, 18e-9)
+INPUT_CHANGE = 16e-9
 SEARCH_CAPACITANCE = 1e-12
 
 

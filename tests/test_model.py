@@ -405,18 +405,21 @@ class Comparator(unittest.TestCase):
             if role != "test":
                 continue
             edge = (cycle + 0.5) * blocks.PERIOD
-            inside = (time >= edge) & (time <= edge + blocks.PERIOD / 2)
+            inside = (time >= edge) & (time <= edge + blocks.PERIOD)
             moves.append(scale * np.trapezoid(height[inside], time[inside]) / blocks.SEARCH_CAPACITANCE)
         np.testing.assert_allclose(moves, steps, rtol=1e-6)
         self.assertAlmostEqual(steps[0], blocks.SEARCH_SPAN / 2)
 
-    def test_input_changes_between_the_window_and_the_next_decision(self):
-        force, mask, _ = blocks.search_sources(blocks.search_plan())
-        for text in (force, mask):
+    def test_input_and_search_value_move_while_the_latch_holds(self):
+        # after the clock falls, where the decision is read, and 15 ns (ten time constants
+        # of 10 kohm and 150 fF) before the next decision
+        force, mask, window = blocks.search_sources(blocks.search_plan())
+        for text in (force, mask, window):
             time, _ = pwl_points(text)
             phase = np.mod(time[1:] - blocks.PERIOD / 2, blocks.PERIOD)
-            self.assertTrue(np.all(phase > blocks.STEP_WINDOW[1]))
-            self.assertTrue(np.all(phase < blocks.PERIOD - 10e-9))
+            self.assertTrue(np.all(phase > blocks.PERIOD / 2))
+            self.assertTrue(np.all(phase < blocks.PERIOD - 13e-9))
+        self.assertLessEqual(blocks.INPUT_CHANGE, blocks.PERIOD - 15e-9)
 
 
 class Netlist(unittest.TestCase):
