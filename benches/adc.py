@@ -206,11 +206,11 @@ def transient_cost(log):
     return cost
 
 
-def model_parameters(folder, bench="adc"):
+def model_parameters(folder, bench="adc", static_corner=None):
     """The model's parameters from this bench's own block runs at the corner."""
     folder.mkdir(exist_ok=True)
     try:
-        params, _ = blocks.parameters(blocks.environment(), folder, static.TABLE)
+        params, _ = blocks.parameters(blocks.environment(), folder, static.TABLE, static_corner)
     except (blocks.BlockError, loop.ParameterError, static.StaticError) as error:
         sys.exit(f"{bench}: model block runs: {error}")
     (folder / "parameters.json").write_text(params.to_json())
@@ -221,6 +221,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--offset", type=float, default=0.0,
                         help="middle of the ramp, in LSB from zero input (default 0)")
+    parser.add_argument("--static-corner", default=None,
+                        help="corner whose rows of the static-error table the model reads (default: this one)")
     args = parser.parse_args()
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -235,7 +237,7 @@ def main():
     except netlist.NetlistError as error:
         sys.exit(f"adc: {error}")
     time, waves, cpu, params = transient_beside_model(folder, "adc", deck(env, vvp, stop, folder, args.offset, cells),
-                                                      PROBES, stop)
+                                                      PROBES, stop, args.static_corner)
     try:
         cost = transient_cost((folder / "ngspice.log").read_text())
     except measure.MeasureError as error:
@@ -243,7 +245,7 @@ def main():
     report(env, time, waves, cpu, params, cost)
 
 
-def transient_beside_model(folder, name, text, probes, stop):
+def transient_beside_model(folder, name, text, probes, stop, static_corner=None):
     """Runs the deck NAME.sp while the model's block runs take their minute beside it.
 
     Returns the time, the waves by label, the CPU seconds of both and the model's parameters.
@@ -253,7 +255,7 @@ def transient_beside_model(folder, name, text, probes, stop):
         transient = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                      stderr=subprocess.STDOUT)
     try:
-        params = model_parameters(folder / "model", name)
+        params = model_parameters(folder / "model", name, static_corner)
     except BaseException:
         transient.kill()
         transient.wait()

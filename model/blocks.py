@@ -1188,10 +1188,15 @@ def check_track_capacitance(capacitance, array_capacitance):
 
 # all of them
 
-def parameters(env, folder, static_table=None):
-    """Every block run at this corner, and the model's parameters from them."""
+def parameters(env, folder, static_table=None, static_corner=None):
+    """Every block run at this corner, and the model's parameters from them.
+
+    static_corner names the rows of the static-error table to read where they are not this
+    corner's own, for a corner that the table does not hold.
+    """
     folder = pathlib.Path(folder)
     corner = where = env["SIGNOFF_CORNER"]
+    static_corner = static_corner or corner
 
     # parallel fingers of the extraction as one instance each, where no mismatch is drawn
     try:
@@ -1201,7 +1206,7 @@ def parameters(env, folder, static_table=None):
 
     table = pathlib.Path(static_table) if static_table else static.TABLE
     try:
-        static_input, static_error = static.read(table, corner)
+        static_input, static_error = static.read(table, static_corner)
     except static.StaticError as error:
         raise BlockError(str(error)) from error
 
@@ -1254,7 +1259,7 @@ def parameters(env, folder, static_table=None):
         "comparator_offset": f"comparator.log, {where}",
         "comparator_noise": f"comparator_integration.log and comparator_drain_noise.log, {where} "
                             "(estimate from .noise)",
-        "static_input": f"{table.name}, {corner}", "static_error": f"{table.name}, {corner}",
+        "static_input": f"{table.name}, {static_corner}", "static_error": f"{table.name}, {static_corner}",
         "track_input": "model/blocks.py TRACK_LEVELS",
         "track_lag_p": f"track.log, {where} (.ac at {TRACK_FREQUENCY / 1e3:g} kHz)",
         "track_lag_n": f"track.log, {where} (.ac at {TRACK_FREQUENCY / 1e3:g} kHz)",

@@ -1,7 +1,7 @@
 """Block benches at the crossed corners and under mismatch, written to doc/crossed_corners.md."""
 
 import argparse
-import copy
+import concurrent.futures
 import pathlib
 import resource
 import subprocess
@@ -46,8 +46,11 @@ ROWS = {"amp_gain": ["amp_gain"], "amp_cm_loop": ["amp_cm_phase_margin"], "bias_
         "adc": ["ramp_error", "model_agreement"]}
 
 # the whole converter at the fast cold and slow hot crossings, where the loop gain is highest
-# and lowest
+# and lowest, each as its own bench of tools/crossed.toml
 ADC_CORNERS = ["ff_cold", "ss_hot"]
+ADC_BENCHES = {corner: f"adc_{corner}" for corner in ADC_CORNERS}
+RAMP_LIMIT = 4
+AGREEMENT_LIMIT = 1
 ADC_FIGURES = [("ramp_error", "LSB", 1, True), ("mean_error", "LSB", 1, None), ("model_rms_error", "LSB", 1, True),
                ("model_one_step_error", "LSB", 1, True), ("loop_gain", "", 1, None), ("analog_power", "uW", 1, None),
                ("cpu_seconds", "s", 1, None)]
@@ -181,20 +184,27 @@ def corner_section(calls):
     return lines
 
 
-def converter_section(call):
+def converter_section(calls):
     lines = ["## Whole converter at two crossings", "",
              "The adc bench (reset, then the 8 LSB ramp over 20 conversions on transistors, and the model on the "
-             "same ramp from its own block runs) at the crossings with the highest and the lowest loop gain.", "",
+             "same ramp from its own block runs) at the crossings with the highest and the lowest loop gain, as the "
+             "benches adc_ff_cold and adc_ss_hot of tools/crossed.toml. The static-error table holds the locked "
+             "corners only, so the model reads the rows of ff_hot at ff_cold and those of ss_cold at ss_hot, "
+             "which share the crossing's process, supply and passives. The ramp and the model's agreement are "
+             f"held to the limits of the rows ramp_error ({RAMP_LIMIT} LSB) and model_agreement "
+             f"({AGREEMENT_LIMIT} LSB rms), which signoff does not judge under these bench names.", "",
              "| Figure | Unit | " + " | ".join(ADC_CORNERS) + " |", "|---|---|" + "---|" * len(ADC_CORNERS)]
-    views = {corner: copy.copy(call) for corner in ADC_CORNERS}
-    for corner, view in views.items():
-        view.corner = corner
+    picked = {}
     for name, unit, scale, higher_is_worse in ADC_FIGURES:
-        cells = [plain_figure(views[corner], "adc", name, scale, higher_is_worse)[0] for corner in ADC_CORNERS]
+        cells = []
+        for corner in ADC_CORNERS:
+            text, values = plain_figure(calls[corner], ADC_BENCHES[corner], name, scale, higher_is_worse)
+            cells.append(text)
+            picked[(name, corner)] = None if values is None else max(values)
         lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
-    lines.append("")
-    lines.append("signoff judges each row over both crossings in one run: "
-                 + ", ".join(f"{row} {row_verdict(call, row)}" for row in ROWS["adc"]) + ".")
+    for name, limit in (("ramp_error", RAMP_LIMIT), ("model_rms_error", AGREEMENT_LIMIT)):
+        verdicts = [target_verdict(picked[(name, corner)], limit) for corner in ADC_CORNERS]
+        lines.append(f"| {name} within {limit} | | " + " | ".join(verdicts) + " |")
     return lines + [""]
 
 
@@ -239,7 +249,7 @@ def netlists(calls):
     return "; ".join(kinds) or "not stated by signoff sim"
 
 
-def document(calls, sampled, converter, state):
+def document(calls, sampled, converters, state):
     corner_rows = [f"| {name} | {process} | {passives} | {vdd} | {temp} |" for name, process, passives, vdd, temp in CROSSINGS]
     lines = [
         "# Crossed corners",
@@ -269,7 +279,7 @@ def document(calls, sampled, converter, state):
         "",
     ]
     lines += corner_section(calls)
-    lines += converter_section(converter)
+    lines += converter_section(converters)
     mismatch, broken = mismatch_section(sampled)
     lines += mismatch
     return "\n".join(lines) + "\n", broken
@@ -291,12 +301,16 @@ def main():
         figures.record_state(ROOT / OUT, ROOT)
     state = figures.recorded_state(ROOT / OUT)
 
-    converter = call(["adc"], ",".join(ADC_CORNERS), 0, OUT / "adc")
+    # the two whole-converter runs side by side, each with the block runs beside it
+    with concurrent.futures.ThreadPoolExecutor(len(ADC_CORNERS)) as pool:
+        runs = {corner: pool.submit(call, [ADC_BENCHES[corner]], corner, 0, OUT / ADC_BENCHES[corner])
+                for corner in ADC_CORNERS}
+        converters = {corner: run.result() for corner, run in runs.items()}
     calls = {corner: call(BENCHES, corner, 0, OUT / corner) for corner in CORNERS}
     sampled = {(bench, name, corner, row): call([bench], corner, SAMPLES, OUT / f"mismatch_{bench}_{corner}")
                for bench, name, corners, row in MISMATCH for corner in corners}
 
-    text, broken = document(calls, sampled, converter, state)
+    text, broken = document(calls, sampled, converters, state)
     DOC.write_text(text)
     print(f"crossed: wrote {DOC.relative_to(ROOT)}")
 
