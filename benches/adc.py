@@ -147,10 +147,11 @@ def deck(env, vvp, stop, folder, offset=0.0, cells=None):
 .include {cells}
 .include {stdcells}
 
-* A looser reltol than the block benches halves the time points, and trapezoidal integration,
-* looser absolute tolerances and a 2 ns step limit take another 30% off. On five conversions at
-* tt the codes stayed the same, and CRES and CINT1 moved by less than 0.2%.
-.option reltol=1e-3 method=trap vntol=1e-5 abstol=1e-11
+* A looser reltol than the block benches halves the time points, and trapezoidal integration
+* and a 2 ns step limit take another 30% off. vntol and abstol stay at their defaults: at 10 uV
+* and 10 pA the comparator-side CINT2 nodes lost charge at every decision of the PMOS comparator,
+* 0.34 mV of x2 a conversion at ff_hot, for no fewer time points.
+.option reltol=1e-3 method=trap
 .include {ROOT / 'cells' / 'nilshape.spice'}
 
 * supplies behind their source impedances

@@ -138,7 +138,7 @@ def deck(env, vvp, sign):
 .include {blocks.stdcells()}
 
 * integration settings of the adc bench
-.option reltol=1e-3 method=trap vntol=1e-5 abstol=1e-11
+.option reltol=1e-3 method=trap
 .include {ROOT / 'cells' / 'nilshape.spice'}
 
 * supplies behind their source impedances
