@@ -17,28 +17,39 @@ RSS sups vdds 1
 VIS ins 0 PWL(0 0 {slowramp} {vcm})
 XSLOW ins ins outps outns outps outns 0 0 vdds 0 amp_core
 
+* Two transients: the fast ramp at a 0.2 us step limit, then the slow one at 2 us, where one
+* transient at 0.2 us took ten times the time points.
 .save v(supf) v(sups) i(vsf) i(vss)
-.tran 0.2u '1.001*slowramp'
 
 .control
-run
+tran 0.2u 50u
 let ifast = -i(vsf)
-let islow = -i(vss)
 let nlast = length(ifast) - 1
 let ifast_final = ifast[nlast]
-let islow_final = islow[nlast]
 let vfinal = v(supf)[nlast]
 let vstart = 0.1*vfinal
-let vend = 0.999*vfinal
 let errfast = abs(ifast - ifast_final)/ifast_final
-let errslow = abs(islow - islow_final)/islow_final
 let tstart_fast = -1
-let tfinal_slow = -1
 let tsettle_fast = -1
-let tsettle_slow = -1
 meas tran tstart_fast when v(supf)=$&vstart rise=1
-meas tran tfinal_slow when v(sups)=$&vend rise=1
 meas tran tsettle_fast when errfast=0.02 cross=last
+* a new plot holds the second transient, so the fast figures go over as variables
+set fast_final = $&ifast_final
+set fast_start = $&tstart_fast
+set fast_settle = $&tsettle_fast
+
+tran 2u 10.01m
+let ifast_final = $fast_final
+let tstart_fast = $fast_start
+let tsettle_fast = $fast_settle
+let islow = -i(vss)
+let nlast = length(islow) - 1
+let islow_final = islow[nlast]
+let vend = 0.999*v(sups)[nlast]
+let errslow = abs(islow - islow_final)/islow_final
+let tfinal_slow = -1
+let tsettle_slow = -1
+meas tran tfinal_slow when v(sups)=$&vend rise=1
 meas tran tsettle_slow when errslow=0.02 cross=last
 let ifast_ua = ifast_final*1e6
 let islow_ua = islow_final*1e6

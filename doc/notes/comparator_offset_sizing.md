@@ -14,10 +14,14 @@ spread of 8.96 mV rms (`signoff sim signoff/nilshape.toml comparator_offset --co
 The model converts the adc bench's 8 LSB ramp from rest with the comparator offset swept, at
 five positions of the ramp across one LSB, because where the ramp sits in its code moves the
 worst error by about one LSB. With the block runs of each corner (the comparator below,
-schematic) every code from conversion 5 stays within 4 LSB of the ramp for offsets of
-@RANGE@. tt is the narrowest, so the comparator must keep 3.5 sigma within 10.5 mV, a sigma of
-3.0 mV. The error grows by about 0.25 LSB per mV of offset, and it jumps by whole codes, so the
-edge of the range is only known to about a millivolt.
+schematic) every code from conversion 5 stays within 4 LSB of the ramp for offsets from -12.5 to
++13.5 mV at tt, -11.5 to +13.0 mV at ss_cold and -14.5 to +15.5 mV at ff_hot. With the comparator
+extracted the range at tt is -11.0 to +13.0 mV. The error grows by about 0.25 LSB per mV of offset,
+and it jumps by whole codes, so each edge is only known to about a millivolt. Cp will grow further
+with the loop filter's wiring, and with it the error from rest (`comparator_cp_offset_start.md`),
+so we hold 3.5 sigma within 9.45 mV, a sigma of 2.7 mV. That is the row comparator_offset_spread,
+and the rows offset_start and offset_overload run the model's ramp from rest and its overload
+recovery with the offset at plus and minus 9.45 mV at every corner.
 
 ## What sets the spread
 
@@ -76,4 +80,10 @@ one that holds 3.5 sigma well inside the range while keeping Cp below 15 fF on t
 
 ## Result
 
-@RESULT@
+With the 4 / 1 um pair, 30 samples of the fine ramp at tt gave 2.47 mV on the schematic. On the
+extraction the threshold searches gave 1.87 mV at tt, 1.56 mV at ss_cold and 3.06 mV at ff_hot, each
+from its own 30 samples (`signoff sim signoff/nilshape.toml comparator_offset --corner
+tt,ss_cold,ff_hot`); only tt is a row. The first release's comparator had 8.96 mV at tt. On
+transistors, `make adc_offset` converts the ramp from rest under mismatch of every device, and its
+three samples are listed in `doc/adc_offset.md`.
+
