@@ -472,8 +472,92 @@ Found by the reruns of the records
        it out over about ten conversions. One of three samples at tt (about 12.5 mV of offset)
        read 4.16 LSB of ramp error at conversion 5 against 4.
      - serious
-     - Not made yet: a larger comparator input pair, which changes the comparator-side
-       capacitance of CINT2 and so every loop figure (``doc/notes/comparator_offset_start.md``).
-       Listed in signoff/pending as ramp_under_mismatch.
+     - A PMOS input pair of 4 / 1 um in two fingers, drawn as a cross-quad (see the next
+       section).
      - ``make adc_offset`` (``doc/adc_offset.md``); the model with the comparator offset swept
        puts the limit near ±15 mV.
+
+Review of the honest-figures release
+------------------------------------
+
+Cases found by running the honest-figures release outside its rows, and the cases met while
+mending them. The figures name their runs. ``adc`` and ``model`` are ``signoff sim
+signoff/nilshape.toml BENCH --corner tt,ss_cold,ff_hot`` on commit dbf3677, with amp_core and the
+comparator extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - CI took 53 minutes against the specification's aim of 30. The whole-converter deck had not
+       got slower, but everything around it had: the model's block runs ran nine times a CI run
+       at 155 CPU s at tt, the faults stage ran the model bench three times after the rows, and
+       on a saturated machine every run's CPU time rises.
+     - serious
+     - The comparator thresholds by two bisections in one transient, 5 ns step limits in the
+       swing and comparator-side runs, amp_gain at 2 ns, amp_core's parallel fingers merged, the
+       clock into the logic as events, and ``bias_startup`` as two transients (5,706 time points
+       where one took over 50,000). The whole-converter run itself stays the floor
+       (``doc/notes/ci_time.md``).
+     - ``.ci/run`` on a clean clone (README, Time), and ci_time in signoff/pending while CI is
+       longer than 30 minutes.
+   * - I2
+     - tools/setup installed matplotlib with pip, which a system Python refuses, so ``.ci/run``
+       stopped at once with /usr/bin/python3 first on PATH.
+     - minor
+     - python3-matplotlib comes from apt, as numpy does, wherever python3 is the system's.
+     - ``.ci/run`` with /usr/bin/python3 first on PATH and an empty HOME.
+   * - I3
+     - The model took its input at the sampling edge, the transistors through the track phase,
+       whose lag (7.6, 20.7 and 5.6 ns) depends on the input level.
+     - minor
+     - A block run measures the track lag at 17 levels, and the model samples vin less the lag
+       times its slope. The model bench gives SNDR and SFDR against frequency (worst SFDR 77.2 dB
+       at 10.19 kHz at ss_cold).
+     - ``model`` bench (sweep_sfdr_min) and ``make sine`` (``doc/sine.md``).
+   * - I4
+     - At ff, 1.32 V, -40 C the comparator-side limit run stopped the adc bench, because it
+       expected every node to be pulled back by 20 mV within a period.
+     - serious
+     - The limit run gives the levels the nodes reach, and the model holds them there. ``make
+       crossed`` converts the whole ramp at ff_cold and ss_hot.
+     - ``tests/test_swing.py`` and ``make crossed`` (``doc/crossed_corners.md``).
+   * - J1
+     - The first PMOS comparator (2 / 1 um pair) had 1.40 mV rms of noise at ff_hot, which put
+       2.3% of the amplifier's windows beyond its linear range (row amp_headroom, at most 1%).
+     - serious
+     - A 10 fF cap_cmim on each drain of the pair lengthens the integration: 0.65 mV rms at
+       ff_hot on the extraction.
+     - amp_headroom row (0.047% at ff_hot in ``model``).
+   * - J2
+     - A larger pair raises Cp, and with it the error of the ramp from rest, by about 0.05 LSB a
+       femtofarad (``doc/notes/comparator_cp_offset_start.md``).
+     - minor
+     - The spread is held within 2.7 mV, 3.5 sigma within 9.45 mV where the range at tt on the
+       extraction is -11.0 to +13.0 mV.
+     - Rows comparator_offset_spread, offset_start (3.18, 3.68 and 2.82 LSB) and offset_overload
+       (2.61, 2.61 and 2.82 LSB).
+   * - J3
+     - The PMOS comparator decides near its threshold in up to 10 ns at ss_cold, so the threshold
+       search, which moved its input at the clock's rising edge, read some decisions before they
+       had settled.
+     - minor
+     - The search value and the input move after the clock falls.
+     - ``tests/test_model.py`` and the ``model`` bench at ss_cold.
+   * - J4
+     - With the PMOS comparator drawn, CI failed model_agreement (1.118 LSB at ss_cold) and
+       noise_shaping (21.4% at ff_hot). The whole-converter deck's vntol and abstol (10 uV, 10 pA)
+       let the floating comparator-side CINT2 nodes lose charge at every decision of the larger
+       pair, up to 0.34 mV of x2 a conversion at ff_hot.
+     - serious
+     - vntol and abstol at their defaults in the adc, overload and sine decks, for the same time
+       points (``doc/notes/adc_deck_tolerance.md``). A self-timed comparator reset, which cuts the
+       pair's gate current, was tried and not kept.
+     - noise_shaping and model_agreement rows at every corner in CI.
+

@@ -84,8 +84,8 @@ def main():
         "|---|" + "---|" * len(COLUMNS),
         *rows,
         "",
-        "Without mismatch the same bench at tt gives codes 523 to 532 on a ramp from 523.46 to 531.49 and a "
-        "ramp error of 1.43 LSB (the results table of the README, schematic).",
+        "Without mismatch the adc bench at tt gives codes 523 to 531 on a ramp from 523.47 to 531.47 and a "
+        "ramp error of 1.26 LSB (signoff sim adc on commit dbf3677, amp_core and the comparator extracted).",
         "",
     ]
     DOC.write_text("\n".join(lines))
