@@ -20,76 +20,92 @@ passive switched-capacitor integrators whose output is summed in front of the co
 ## Results
 
 Every figure below names its run and says whether it comes from the model, the schematic or the
-extracted layout. amp_core is drawn, so every bench that holds it simulates its extraction (E),
-while the other blocks stay on their schematics with junction areas and estimated wire loads. The
-transistor figures are those of the `signoff run` of `.ci/run` on a clean clone of commit 8409573
-(both configurations: `amp_core` SIGNOFF PASS, `nilshape` SIGNOFF OPEN with only the rows of
-`signoff/pending` open), unless the row names another run.
+extracted layout. amp_core and the comparator are drawn, so every bench that holds them simulates
+their extraction (E), while the other blocks stay on their schematics with junction areas and
+estimated wire loads. The whole-converter figures come from `signoff sim signoff/nilshape.toml adc
+--corner tt,ss_cold,ff_hot` on commit dbf3677 (build/adc_fix), the first release with the PMOS
+comparator drawn and the deck's default vntol and abstol. The amplifier rows come from the CI run of
+commit 8409573, since amp_core has not changed.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit or design target |
 |---|---|---|---|---|---|
-| Ramp error, conversions 5 to 20 (LSB) | adc | 1.42 | 1.16 | 1.42 | at most 4 |
-| Mean code error on the same ramp (LSB) | adc | -0.004 | -0.067 | -0.004 | |
-| Model against transistor codes, free-running (LSB rms) | adc | 0.78 | 0.71 | 0.63 | at most 1 |
-| Model against transistor codes, one step (LSB rms) | adc | 0.00 | 0.00 | 0.00 | |
-| Analog power, VDDA, VREF and VCM (uW) | adc | 17.2 | 17.4 | 17.8 | at most 30 at tt |
-| Noise shaping, predicted against measured CINT2 steps (%) | adc | 2.0 | 2.1 | 2.5 | at most 20 |
+| Ramp error, conversions 5 to 20 (LSB) | adc | 1.26 | 0.84 | 1.16 | at most 4 |
+| Mean code error on the same ramp (LSB) | adc | -0.004 | -0.004 | -0.067 | |
+| Model against transistor codes, free-running (LSB rms) | adc | 0.95 | 1.16 (open) | 0.00 | at most 1 |
+| Model against transistor codes, one step (LSB rms) | adc | 0.39 | 0.45 | 0.00 | |
+| Analog power, VDDA, VREF and VCM (uW) | adc | 18.9 | 18.6 | 20.3 | at most 30 at tt |
+| Noise shaping, predicted against measured CINT2 steps (%) | adc | 8.6 | 8.9 | 3.1 | at most 20 |
 | In-circuit gain, CRES against the residue | adc | 17.7 | 14.6 | 19.2 | |
-| Loop filter a1, a2 | adc | 0.267, 0.152 | 0.267, 0.151 | 0.268, 0.152 | |
+| Loop filter a1, a2 | adc | 0.267, 0.144 | 0.267, 0.144 | 0.268, 0.144 | |
 | Amplifier gain, both signs | amp_gain | 17.8 | 14.9 | 19.2 | 12 to 24 |
 | Amplifier gain, 20 mismatch samples | amp_gain | 17.3 to 18.3 | 14.3 to 15.7 | 18.9 to 19.4 | 12 to 24 at tt |
 | Common-mode loop phase margin (deg) | amp_cm_loop | 82.2 | 82.9 | 82.1 | at least 45 |
-| Bias start-up, worse of 2 us and 10 ms ramps (us) | bias_startup | 4.4 | 5.7 | 2.0 | at most 10 |
+| Bias start-up, worse of 2 us and 10 ms ramps (us) | bias_startup | 4.38 | 5.7 | 2.0 | at most 10 |
 | Bias start-up, 20 mismatch samples (us) | bias_startup | 4.32 to 4.45 | 5.64 to 5.88 | | at most 10 at tt |
-| Comparator delay at 0.2 mV (ns), schematic | comparator | 1.0 | 2.3 | 0.7 | target 12 at ss_cold |
+| Comparator offset spread, 30 mismatch samples (mV rms) | comparator_offset | 1.87 | 1.56 | 3.06 | at most 2.7 at tt (project's row) |
+| Comparator offset of the drawing, no mismatch (mV) | comparator_offset | -0.017 | -0.017 | -0.059 | within 0.5 (comparator configuration) |
+| Comparator delay at 0.2 mV (ns) | comparator | 4.14 | 9.18 | 3.22 | target 12 at ss_cold |
 | DAC settling to 0.25 LSB after an MSB move (ns), schematic | dac_settle | 4.3 | 5.2 | 3.1 | target 14 less switch delay |
 | DAC and top plates tracking to 0.02 LSB (ns), schematic | dac_settle | 94 | 324 | 61 | within the 374 ns of track |
 
-The amplifier samples at ss_cold and ff_hot come from `signoff sim signoff/nilshape.toml amp_gain
---corner tt,ss_cold,ff_hot --samples 20` (build/runs/amp), and the start-up samples at ss_cold from
-`make crossed`. The comparator and DAC rows come from `signoff sim signoff/nilshape.toml comparator
-dac_settle --corner tt,ss_cold,ff_hot` on the committed design; they hold no part of amp_core. The
-amplifier gain row is specified on the extracted layout of amp_core, and its own configuration,
-`signoff/amp_core.toml`, passes DRC, LVS and extraction (8,406 um2).
+The start-up figure at tt and its mismatch samples come from `signoff sim signoff/nilshape.toml
+bias_startup --corner tt` on commit 5a86ae4, where the deck became two transients; the other
+start-up figures are those of the one-transient deck in the CI run of 8409573, and the samples at
+ss_cold come from `make crossed`. The amplifier samples at ss_cold and ff_hot come from `signoff
+sim signoff/nilshape.toml amp_gain --corner tt,ss_cold,ff_hot --samples 20` (build/runs/amp). The
+comparator's spread comes from 30 samples at each corner on the extraction with the model's
+threshold searches, and only tt is a row; its offset without mismatch, delay and the DAC rows come
+from `signoff run signoff/comparator.toml` and `signoff sim signoff/nilshape.toml comparator
+dac_settle` on commit ebe4b54 (`doc/notes/comparator_layout.md`). The drawn comparator is 538 um2,
+and `signoff/comparator.toml` passes DRC, LVS, extraction, its offset row and its planted fault.
 
-At tt the 20 codes of the ramp (`adc`) are 523, 525, 524, 524, 525, 526, 527, 525, 527, 528, 527,
-528, 529, 529, 529, 530, 530, 531, 531 and 531, against a ramp that rises from 523.47 to 531.47. The
+At tt the 20 codes of the ramp (`adc`) are 524, 523, 525, 524, 526, 525, 526, 527, 527, 526, 528,
+529, 528, 529, 529, 530, 530, 531, 531 and 531, against a ramp that rises from 523.47 to 531.47. The
 codes dither around the ramp as the loop shapes the quantization error. The model, run free from
-the reset state, gives the same codes but for 9 of the 20, one or two codes apart, and started from
-the transistor run's own loop-filter states at each conversion it gives every code.
+the reset state, gives 12 of the 20 one or two codes apart, and started from the transistor run's
+own loop-filter states at each conversion it misses 3 by one code. The free-running figure at
+ss_cold misses the 1 LSB row: the deck still loses a little charge on the floating comparator side
+at every decision of the PMOS comparator there, which a tighter reltol removes at twice the time
+points (`doc/notes/adc_deck_tolerance.md`). It is listed in `signoff/pending`.
 
 ### Model
 
-The model (`model/`, run by the `model` bench in the same CI run) takes its parameters from block
-runs at each corner with amp_core extracted, and converts 50 mismatch draws of a -1 dBFS tone at
-1.038 kHz (17 cycles in 2^14 points, Hann window).
+The model (`model/`, run by `signoff sim signoff/nilshape.toml model --corner tt,ss_cold,ff_hot` on
+commit dbf3677, build/model_fix) takes its parameters from block runs at each corner with amp_core
+and the comparator extracted, and converts 50 mismatch draws of a -1 dBFS tone at 1.038 kHz (17
+cycles in 2^14 points, Hann window).
 
 | Figure (model) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | SNDR in 31.25 kHz, worst of 50 draws (dB) | 75.7 | 75.7 | 76.0 | at least 66 |
-| SNDR, median of 50 draws (dB) | 80.1 | 80.1 | 79.6 | |
-| SNDR without DAC mismatch (dB) | 86.5 | 87.0 | 84.5 | |
-| SNDR with DAC mismatch as the only error, worst draw (dB) | 75.9 | 75.8 | 75.8 | at least 72.9 |
+| SNDR, median of 50 draws (dB) | 80.1 | 80.1 | 79.7 | |
+| SNDR without DAC mismatch (dB) | 86.7 | 86.8 | 84.6 | |
+| SNDR with DAC mismatch as the only error, worst draw (dB) | 75.8 | 75.9 | 75.9 | at least 72.9 |
 | SFDR, worst draw (dB) | 79.1 | 79.1 | 78.5 | at least 75 (stretch) |
-| SNDR without mismatch less SNDR with it, worst draw (dB) | 11.8 | 12.1 | 9.4 | at most 1 (stretch) |
-| Amplifier windows beyond its linear range (%) | 0 | 0 | 0.30 | at most 1 (project's row) |
+| SFDR against input frequency, lowest of eight tones to 31.07 kHz (dB) | 79.7 | 77.2 (10.19 kHz) | 79.9 | |
+| SNDR without mismatch less SNDR with it, worst draw (dB) | 12.0 | 11.8 | 9.4 | at most 1 (stretch) |
+| Amplifier windows beyond its linear range (%) | 0 | 0 | 0.047 | at most 1 (project's row) |
+| Ramp from rest, comparator offset at ±9.45 mV, worst code from conversion 5 (LSB) | 3.18 | 3.68 | 2.82 | at most 4 (project's row) |
+| Overload recovery, comparator offset at ±9.45 mV (LSB) | 2.61 | 2.61 | 2.82 | at most 4 (project's row) |
 | Static error after a best-fit line (LSB) | 0.0009 | 0.0018 | 0.0214 | at most 0.012 (project's row, open) |
-| Comparator noise, estimate from .noise over the integration phase (uV rms) | 631 | 464 | 945 | |
+| Comparator noise, estimate from .noise over the integration phase (uV rms) | 431 | 259 | 648 | |
 | Amplifier noise over its window, estimate from .noise (uV rms) | 72 | 70 | 75 | |
-| Gain, from the gain run | 17.84 | 14.90 | 19.23 | |
-| k and Cp (fF), from the divider run | 0.959, 6.5 | 0.961, 6.7 | 0.956, 6.2 | |
+| Gain, from the gain run | 17.84 | 14.90 | 19.22 | |
+| k and Cp (fF), from the divider run | 0.900, 16.6 | 0.907, 16.8 | 0.890, 16.8 | |
 
-The comparator noise now follows its integration phase (`doc/notes/model.md`): a transient of a
-decision at 0.2 mV gives the window until a cross-coupled PMOS turns on, and .noise of the input
-device's drain current at 17 points along it is referred to the input through the integral of gm,
-for both input devices. The balanced-point estimate that it replaced read 2.4, 9.0 and 1.8 mV rms
-and held the SNDR without mismatch at ss_cold to 77.9 dB; with the new estimate DAC mismatch alone
-sets the SNDR at every corner. The stretch row on the mismatch cost is not met, for the reason the
-plan's budgets give: 1 dB of the SNDR reached would need about 700 pF of DAC a side. Stretch rows
-are printed and gate nothing. The front end's static error with the loop running comes from `make
-static_inputs` (`model/static_error.csv`); at ff_hot the curve leaves 0.0214 LSB after a best-fit
-line against the project's 0.012 LSB row, which is open after three attempts
-(`doc/notes/static_inputs.md`).
+The comparator is a StrongARM with a PMOS input pair of 4 / 1 um in two fingers, chosen for its
+offset (`doc/notes/comparator_offset_sizing.md`): 3.5 sigma of its spread must stay inside the
+offset range that keeps the ramp from rest within 4 LSB from conversion 5, -11.0 to +13.0 mV at tt
+on the extraction. Its gate capacitance raises Cp from about 6.5 fF to 16.7 fF, and the model's
+ramp from rest and its overload recovery are run with the offset at plus and minus 3.5 times the
+2.7 mV that the spread row allows. The comparator noise follows its integration phase
+(`doc/notes/model.md`), and 10 fF on each drain of the pair lengthens that phase. DAC mismatch
+alone sets the SNDR at every corner. The stretch row on the mismatch cost is not met, for the
+reason the plan's budgets give: 1 dB of the SNDR reached would need about 700 pF of DAC a side.
+Stretch rows are printed and gate nothing. The front end's static error with the loop running comes
+from `make static_inputs` (`model/static_error.csv`, taken before the PMOS comparator); at ff_hot the
+curve leaves 0.0214 LSB after a best-fit line against the project's 0.012 LSB row, which is open
+after three attempts (`doc/notes/static_inputs.md`).
 
 ### Logic and power
 
@@ -120,30 +136,32 @@ clock of the seven registers that must see every edge and its tree (`doc/notes/l
 
 | Record | Run | Figures |
 |---|---|---|
-| Overload recovery | `make overload`, `doc/overload_recovery.md` (E) | Largest code error from the fifth conversion after +1.3 V for nine conversions: 1.00, 1.00 and 0.95 LSB at tt, ss_cold and ff_hot, and 1.00 LSB after -1.3 V at tt, against 4 (59.9 LSB at tt before the overload rule) |
-| Large inputs | `make large_inputs`, `doc/large_inputs.md` (E) | 8 LSB ramp at -450 and +450 LSB at tt and ff_hot: mean code error -0.01 to -0.07 LSB, ramp error 1.16 to 1.48 LSB, model one step 0.00 to 0.22 LSB rms, model free-running 0.00 to 0.59 LSB rms but 1.09 at +450 LSB at tt, which misses 1 LSB |
-| Static inputs | `make static_inputs`, `model/static_error.csv` (E) | Largest static error with the loop running 0.002, 0.004 and 0.041 LSB; gain error -0.0002, +0.0008 and -0.0041% |
-| ff, 1.32 V, -40 C | `signoff sim ... adc --corner ff_hot --at temp=-40`, `doc/notes/adc_fast_cold_start.md` (E) | Ramp error 1.63 LSB, model free-running 0.92 LSB rms, one step 0.00 |
-| Offset under mismatch | `make adc_offset`, `doc/adc_offset.md` (E) | Mean code error -0.69, -0.44 and +0.12 LSB on three samples at tt; ramp error 1.79, 4.16 and 1.84 LSB, of which 4.16 is open (`doc/notes/comparator_offset_start.md`) |
-| Crossed corners | `make crossed`, `doc/crossed_corners.md` (E) | Every block bench at four crossings; amplifier gain 13.8 to 23.1 under mismatch, start-up at most 5.9 us |
-| Power-up order | `make power_up_order`, `doc/power_up_order.md` (E) | Ramp after release within 0.69 to 0.95 LSB; VDDA current under reset 1.22, 0.81 and 2.49 uA |
+| Overload recovery | `make overload`, `doc/overload_recovery.md` (E) | Largest code error from the fifth conversion after +1.3 V for nine conversions, and after -1.3 V at tt, against 4; the record names its commit |
+| Large inputs | `make large_inputs`, `doc/large_inputs.md` (E, NMOS comparator) | 8 LSB ramp at -450 and +450 LSB at tt and ff_hot: mean code error -0.01 to -0.07 LSB, ramp error 1.16 to 1.48 LSB, model one step 0.00 to 0.22 LSB rms, model free-running 0.00 to 0.59 LSB rms but 1.09 at +450 LSB at tt, which misses 1 LSB; not rerun with the PMOS comparator |
+| Static inputs | `make static_inputs`, `model/static_error.csv` (E, NMOS comparator) | Largest static error with the loop running 0.002, 0.004 and 0.041 LSB; gain error -0.0002, +0.0008 and -0.0041%; not rerun with the PMOS comparator |
+| 25 kHz sine | `make sine`, `doc/sine.md` (E, NMOS comparator) | 40 conversions of a -1 dBFS sine at tt: model one step 0.24 LSB rms with the track lag, free-running 0.85; not rerun with the PMOS comparator |
+| ff, 1.32 V, -40 C and ss, 1.08 V, 105 C | `make crossed`, `doc/crossed_corners.md` (E) | The whole ramp at both crossings with its model agreement, beside every block bench at four crossings |
+| Offset under mismatch | `make adc_offset`, `doc/adc_offset.md` (E) | Three samples at tt on commit dbf3677: mean code error +1.37, +0.56 and -0.19 LSB, ramp error 3.00, 2.37 and 1.48 LSB against 4 |
+| Power-up order | `make power_up_order`, `doc/power_up_order.md` (E, NMOS comparator) | Ramp after release within 0.69 to 0.95 LSB; VDDA current under reset 1.22, 0.81 and 2.49 uA |
 
 ### Time
 
-The whole of `.ci/run` took 53 minutes (3,166 s) on this 8-core machine with nothing else running,
-with both configurations ending as above and every planted fault caught (`faults`: 3 of 3 in
-`nilshape`, 1 of 1 in `amp_core`). The `nilshape` spec group took 2,480 s and its faults 595 s. Each
-whole-converter run (`adc`: reset and 20 conversions, about 21 us) took 2,344 to 2,476 CPU seconds a
-corner, including the model's block runs. The same bench at tt, run alone on the idle machine
-afterwards, took 2,190 CPU seconds with the same codes, so the time is the bench's own and not the
-load. In the first full release it took 1,033 to 1,121 CPU seconds a corner; what has doubled it
-since (the clock-gated logic in d_cosim, the amplifier running under reset, or the smaller top-plate
-switches) has not been traced yet. The bench sets a reltol of 1e-3, trapezoidal integration, a vntol
-of 10 uV, an abstol of 10 pA and a 2 ns step limit for itself, and allows 108 minutes.
+CI (`.ci/run`) took @CI_TIME@ on a clean clone of commit f3632c0 with an empty HOME, on this 8-core
+machine with three `make overload` transients still running beside it for its first @OVERLAP@
+minutes. The last CI run of the honest-figures release had taken 53 minutes, and the first with the
+PMOS comparator drawn 34 minutes (2,054 s, commit a103507). One whole-converter run is the floor:
+each `adc` corner took 1,560 to 1,870 CPU seconds beside the other benches, including the model's
+block runs beside its transient, and the faults stage follows the rows. What was done to come
+near the floor, with the time points and CPU seconds of each step, is in `doc/notes/ci_time.md`:
+the model's block runs cost 66 CPU s at tt where they cost 155, the adc transient 1,179 CPU s where
+it cost 1,955 (merged parallel fingers of amp_core and the clock into the logic as events), and
+`bias_startup` runs as two transients with 5,706 time points where one took over 50,000. The adc
+bench sets a reltol of 1e-3, trapezoidal integration and a 2 ns step limit for itself, and allows
+108 minutes. ci_time stays in `signoff/pending` while CI is longer than 30 minutes.
 
-The clean clone stood where no locked copy of the limits could be found, so its lock check read
-N/A there; `signoff lock` in the working tree compares signoff/nilshape.limits.toml with the
-locked copy and passes.
+A second converter mode at three corners (adc_mes) would put six whole-converter transients on the
+eight cores at once; each then runs slower, and CI would be set by them and the faults stage that
+follows.
 
 Open items are listed in `signoff/pending` and printed at the end of every CI run.
 
@@ -182,14 +200,16 @@ Longer runs stay out of CI and record their results in `doc/`:
 | `make static_inputs` | 18 static inputs to ±0.891 V with the loop running, at every corner | `model/static_error.csv`, read by the model |
 | `make large_inputs` | The adc bench's ramp moved to -450 and +450 LSB, at tt and ff_hot | `doc/large_inputs.md` |
 | `make overload` | +1.3 V for nine conversions and then the ramp, at every corner, and -1.3 V at tt | `doc/overload_recovery.md` |
+| `make sine` | A -1 dBFS 25 kHz sine over 40 conversions at tt | `doc/sine.md` |
 | `make power_up_order` | The whole converter from a cold start in the datasheet's order, at every corner | `doc/power_up_order.md` |
-| `make plots` | The datasheet's curves and the picture of the drawn amp_core, from a `signoff run` | `doc/*.png` |
+| `make plots` | The datasheet's curves and the pictures of the drawn amp_core and comparator, from a `signoff run` | `doc/*.png` |
 
-Four planted faults run in CI as [[fault]] entries, each a patch in `tests/faults/` applied to a
+Five planted faults run in CI as [[fault]] entries, each a patch in `tests/faults/` applied to a
 copy: a CRES slice placed twice (caught by amp_gain), CINT1 drawn at the size of CRES (caught by
 the model's amp_headroom, because the loop then rings with the amplifier clipped), a slip in the
-layout of amp_core (caught by LVS in `signoff/amp_core.toml`), and an amplifier window one clock
-short in the logic (caught by logic_failures).
+layout of amp_core (caught by LVS in `signoff/amp_core.toml`), one comparator latch output routed
+the long way round (caught by the offset row of `signoff/comparator.toml`), and an amplifier window
+one clock short in the logic (caught by logic_failures).
 
 ## Blocks
 
@@ -197,7 +217,7 @@ short in the logic (caught by logic_failures).
 |---|---|---|
 | cdac | `cells/cdac.spice` | One side of the split binary DAC, 1056 cap_cmim units of 2.39 um square, bottom-plate switches |
 | topsw | `cells/topsw.spice` | Top-plate switches to VCM, 5 um NMOS |
-| comparator | `cells/comparator.spice` | StrongARM with NOR latch, 1.2/0.5 um input pair |
+| comparator | `cells/comparator.spice` | StrongARM with a 4/1 um PMOS input pair in two fingers, 10 fF integration capacitors, NAND latch |
 | resamp | `cells/resamp.spice` | Duty-cycled inverter-based residue amplifier with split-tail common-mode feedback |
 | cgm_bias | `cells/cgm_bias.spice` | Constant-gm bias with rppd resistor and static start-up |
 | amp_core | `cells/amp_core.spice` | resamp and cgm_bias together |
@@ -230,13 +250,24 @@ netlist, and `signoff/nilshape.toml` simulates that extraction in every bench th
 
 ![amp_core layout](doc/amp_core_layout.png)
 
+## Layout of the comparator
+
+The comparator is drawn by `layout/comparator.py` over the helpers of `layout/drawing.py`. Each half
+is drawn once and turned over for the other, the input pair is a cross-quad between dummies, and
+the wiring of INP and INN, XP and XN, OUTP and OUTN and the clock is matched to a few attofarad
+(`doc/notes/comparator_layout.md`). It is 538 um2, and `signoff/comparator.toml` checks its DRC, LVS
+and extraction and holds its offset without mismatch on the extraction within 0.5 mV at every
+corner. `signoff/nilshape.toml` simulates the extraction in every bench that holds the comparator.
+
+![comparator layout](doc/comparator_layout.png)
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block |
 | `rtl/` | `nilshape_ctrl.sv` and its d_cosim wrapper |
-| `layout/` | The layout script of amp_core and the script of its picture |
+| `layout/` | The layout scripts of amp_core and the comparator, their shared helpers and the picture script |
 | `benches/` | ngspice decks, the command benches (adc, model, logic, static inputs, power-up) and their measurements |
 | `model/` | The Python model of errors and noise, its block runs, and the static error table |
 | `flow/` | The stock OpenROAD flow's configuration, constraints and the script that runs it |

@@ -55,9 +55,9 @@ shorted, and the amplifier runs into its shorted outputs, so that its internal n
 operating point when the first conversion comes. RST_N is released through a two-stage
 synchroniser, and the first conversion samples at the rising edge of cycle 12 after that. The
 noise shaping needs a few conversions to settle, so the first four codes after reset should be
-discarded. Under mismatch the comparator's offset can take longer to ring out: one of three
-mismatch samples at tt read 4.2 LSB off the input at the fifth code, and every sample was within
-2 LSB from the eleventh (`make adc_offset`, `doc/adc_offset.md`; an open item).
+discarded. Under mismatch the comparator's offset takes longer to ring out, and three mismatch
+samples at tt stay within 3.0 LSB of the input from the fifth code (`make adc_offset`,
+`doc/adc_offset.md`).
 
 ## Overload
 
@@ -106,8 +106,9 @@ VREF drove 13.5 mA into the forward-biased junctions, which is what the order av
 
 ## Electrical characteristics
 
-Each figure gives its source: model (M), transistors with amp_core extracted and the other blocks
-on their schematics (E), the comparator's extracted layout alone (X), or schematic only (S). The
+Each figure gives its source: model (M), transistors with amp_core and the comparator extracted
+and the other blocks on their schematics (E), block runs on the extracted comparator (X), or
+schematic only (S). The
 runs are named in the last column and listed below the table. The three columns are the specification's corners: tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 105 C, fast passives). No trim is applied, so
 offsets and gain errors are untrimmed.
@@ -119,33 +120,33 @@ offsets and gain errors are untrimmed.
 | Signal band | OSR 16 | 31.25 | 31.25 | 31.25 | kHz | design | |
 | Code range | | 0 to 1055 | 0 to 1055 | 0 to 1055 | | design | |
 | SNDR | -1 dBFS at 1.038 kHz, in band, worst of 50 mismatch draws | 75.7 | 75.7 | 76.0 | dB | M | model |
-| SNDR, median of 50 draws | as above | 80.1 | 80.1 | 79.6 | dB | M | model |
-| SNDR without DAC mismatch | as above | 86.5 | 87.0 | 84.5 | dB | M | model |
+| SNDR, median of 50 draws | as above | 80.1 | 80.1 | 79.7 | dB | M | model |
+| SNDR without DAC mismatch | as above | 86.7 | 86.8 | 84.6 | dB | M | model |
 | SFDR | as above, worst draw | 79.1 | 79.1 | 78.5 | dB | M | model |
-| SNDR with DAC mismatch alone | as above, worst draw | 75.9 | 75.8 | 75.8 | dB | M | model |
-| SNDR against input frequency | -1 dBFS, eight tones from 1.04 to 31.07 kHz, worst draw's DAC, lowest | 75.5 | 75.5 | 76.0 | dB | M | model, track lag |
-| SFDR against input frequency | as above, in band, lowest | 79.6 | 77.2 (10.19 kHz) | 79.9 | dB | M | model, track lag |
-| Ramp error | 8 LSB ramp, conversions 5 to 20 | 1.42 | 1.16 | 1.42 | LSB | E | adc |
-| Offset, mean code error | same ramp, no mismatch | -0.004 | -0.067 | -0.004 | LSB | E | adc |
-| Offset under mismatch | 3 samples at tt | -0.69 to +0.12 | | | LSB | E | adc_offset |
-| Ramp error under mismatch | 3 samples at tt, conversions 5 to 20 | 1.79 to 4.16 (open) | | | LSB | E | adc_offset |
+| SNDR with DAC mismatch alone | as above, worst draw | 75.8 | 75.9 | 75.9 | dB | M | model |
+| SNDR against input frequency | -1 dBFS, eight tones from 1.04 to 31.07 kHz, worst draw's DAC, lowest | 75.5 | 75.5 | 76.0 | dB | M | model |
+| SFDR against input frequency | as above, in band, lowest | 79.7 | 77.2 (10.19 kHz) | 79.9 | dB | M | model |
+| Ramp error | 8 LSB ramp, conversions 5 to 20 | 1.26 | 0.84 | 1.16 | LSB | E | adc |
+| Offset, mean code error | same ramp, no mismatch | -0.004 | -0.004 | -0.067 | LSB | E | adc |
+| Offset under mismatch | 3 samples at tt | -0.19 to +1.37 | | | LSB | E | adc_offset |
+| Ramp error under mismatch | 3 samples at tt, conversions 5 to 20 | 1.48 to 3.00 | | | LSB | E | adc_offset |
 | Static error of the front end | largest over ±0.891 V, loop running | 0.002 | 0.004 | 0.041 | LSB | E | static_inputs |
 | Static error after a best-fit line | as above; the project's row asks at most 0.012 | 0.0009 | 0.0018 | 0.0214 (open) | LSB | E | static_inputs |
 | Gain error | slope of the static error over ±0.891 V | -0.0002 | +0.0008 | -0.0041 | % | E | static_inputs |
 | Overload recovery | largest code error from the fifth conversion after +1.3 V for nine conversions | 1.00 | 1.00 | 0.95 | LSB | E | overload |
 | Overload recovery, -1.3 V | as above | 1.00 | | | LSB | E | overload |
 | Mean code error at large inputs | 8 LSB ramp at -450 and at +450 LSB | -0.01, -0.07 | | -0.01, -0.06 | LSB | E | large_inputs |
-| Model against transistor codes | 20-conversion ramp from reset, free-running | 0.78 | 0.71 | 0.63 | LSB rms | E and M | adc |
-| Model against transistor codes, one step | from the run's own loop-filter states at each conversion | 0.00 | 0.00 | 0.00 | LSB rms | E and M | adc |
-| Model against transistor codes, 25 kHz sine | -1 dBFS, conversions 5 to 40 from reset, free-running and one step | 0.85, 0.24 | | | LSB rms | E and M | sine |
+| Model against transistor codes | 20-conversion ramp from reset, free-running | 0.95 | 1.16 (open) | 0.00 | LSB rms | E and M | adc |
+| Model against transistor codes, one step | from the run's own loop-filter states at each conversion | 0.39 | 0.45 | 0.00 | LSB rms | E and M | adc |
+| Model against transistor codes, 25 kHz sine | -1 dBFS, conversions 5 to 40 from reset, free-running and one step, NMOS comparator | 0.85, 0.24 | | | LSB rms | E and M | sine |
 | **Power** | | | | | | | |
-| Analog power | VDDA, VREF and VCM, converting | 17.2 | 17.4 | 17.8 | uW | E | adc |
-| Logic power, in simulation | VDDD: boundary buffers and bridges of the bench | 1.4 | 1.1 | 2.8 | uW | E | adc |
+| Analog power | VDDA, VREF and VCM, converting | 18.9 | 18.6 | 20.3 | uW | E | adc |
+| Logic power, in simulation | VDDD: boundary buffers of the bench | 0.87 | 0.66 | 1.95 | uW | E | adc |
 | Logic power, synthesised nilshape_ctrl | stock flow with the activity of the routed netlist over 64 conversions of a -1 dBFS tone, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners; the project's row asks at most 50 at the slow corner | 47.0 (slow) | | 73.1 (fast) | uW | flow | logic_flow |
 | Logic power, at the flow's default activity | as above | 37.0 (slow) | | 56.6 (fast) | uW | flow | logic_flow |
-| Total power | analog at tt and synthesised logic at the slow corner, added | 64.2 | | | uW | E and flow | adc, logic_flow |
+| Total power | analog at tt and synthesised logic at the slow corner, added | 65.9 | | | uW | E and flow | adc, logic_flow |
 | VDDA current under reset | bias and leakage, before the references rise | 1.22 | 0.81 | 2.49 | uA | E | power_up_order |
-| Bias start-up | from VDDA at 10%, worse of 2 us and 10 ms ramps | 4.4 | 5.7 | 2.0 | us | E | bias_startup |
+| Bias start-up | from VDDA at 10%, worse of 2 us and 10 ms ramps | 4.38 | 5.7 | 2.0 | us | E | bias_startup |
 | **Residue amplifier** | | | | | | | |
 | Gain | end of the 62.5 ns window, both signs | 17.8 | 14.9 | 19.2 | V/V | E | amp_gain |
 | Gain under mismatch | 20 samples | 17.3 to 18.3 | 14.25 to 15.70 | 18.9 to 19.4 | V/V | E | amp_gain |
@@ -155,8 +156,8 @@ offsets and gain errors are untrimmed.
 | **Comparator** | | | | | | | |
 | Decision delay | 0.2 mV input, slower decision | 4.14 | 9.18 | 3.22 | ns | X | comparator, extracted |
 | Offset of the drawn comparator | no mismatch, the model's fine ramp on the extraction | -0.017 | -0.017 | -0.059 | mV | X | comparator layout |
-| Offset | no mismatch | 0.018 | 0.018 | 0.023 | mV | S | model |
-| Input noise | estimate from .noise over the integration phase, both input devices | 0.63 | 0.46 | 0.94 | mV rms | S | model |
+| Offset spread | 30 mismatch samples, threshold searches on the extraction | 1.87 | 1.56 | 3.06 | mV rms | X | comparator_offset |
+| Input noise | estimate from .noise over the integration phase, both input devices | 0.43 | 0.26 | 0.65 | mV rms | X | model |
 | **DAC and loop filter** | | | | | | | |
 | Unit capacitor | 2.39 um square cap_cmim | 8.95 | 9.80 | 8.10 | fF | S | model |
 | Unit mismatch | kit figure, 1%/sqrt(area) | 0.42 | 0.42 | 0.42 | % | S | model |
@@ -164,8 +165,8 @@ offsets and gain errors are untrimmed.
 | Tracking, from the start of track | charge error of each side within 0.02 LSB, of the 374 ns of track | 94 | 324 | 61 | ns | S | dac_settle |
 | Track lag | sampled charge behind the source, differential, at zero input (lowest to highest over ±0.891 V) | 7.56 (7.19 to 7.74) | 20.7 (16.7 to 21.5) | 5.57 (5.56 to 5.59) | ns | S | model, track lag |
 | Top-plate attenuation | | 0.988 | 0.989 | 0.987 | | S | model |
-| a1, a2 | coefficient run | 0.267, 0.152 | 0.267, 0.151 | 0.268, 0.152 | | S | model |
-| k, comparator-side Cp | divider run | 0.959, 6.5 fF | 0.961, 6.7 fF | 0.956, 6.2 fF | | S | model |
+| a1, a2 | coefficient run | 0.267, 0.144 | 0.267, 0.144 | 0.268, 0.143 | | X | model |
+| k, comparator-side Cp | divider run | 0.900, 16.6 fF | 0.907, 16.8 fF | 0.890, 16.8 fF | | X | model |
 | **Logic** | | | | | | | |
 | Cells after synthesis | ihp-sg13g2, 50 flip-flops and 6 clock gates | 232 | | | | flow | logic_flow |
 | Setup slack | worse of the slow and fast Liberty corners, 5% derate | 0.191 | | | ns | flow | logic_flow |
@@ -185,6 +186,9 @@ The runs:
 | comparator layout | `signoff run signoff/comparator.toml` on commit ebe4b54 | build/signoff/comparator/spec/table.md, `doc/notes/comparator_layout.md` |
 | static_inputs | `make static_inputs` | `model/static_error.csv`, `doc/notes/static_inputs.md` |
 | power_up_order | `make power_up_order` | `doc/power_up_order.md` |
+| adc, model | `signoff sim signoff/nilshape.toml adc --corner tt,ss_cold,ff_hot --out build/adc_fix` and the same for `model` (build/model_fix), on commit dbf3677 | each run's log |
+| comparator_offset | `signoff sim signoff/nilshape.toml comparator_offset --corner tt,ss_cold,ff_hot` on commit ebe4b54, 30 samples a corner | each run's log |
+| bias_startup | at tt: `signoff sim signoff/nilshape.toml bias_startup --corner tt` on commit 5a86ae4; ss_cold and ff_hot: the CI run of commit 8409573 | each run's log |
 | adc_offset | `make adc_offset` | `doc/adc_offset.md` |
 | overload | `make overload` | `doc/overload_recovery.md`, `doc/notes/overload.md` |
 | large_inputs | `make large_inputs` | `doc/large_inputs.md` |
@@ -202,10 +206,10 @@ devices is referred to the input through the integral of their gm over the same 
 (`doc/notes/model.md`). The balanced-point estimate that it replaced read 2.4, 9.0 and 1.8 mV rms
 at tt, ss_cold and ff_hot, with the input pair in triode.
 
-With the integration-phase estimate, the model's SNDR without DAC mismatch is 86.5, 87.0 and 84.5
+With the integration-phase estimate, the model's SNDR without DAC mismatch is 86.7, 86.8 and 84.6
 dB at tt, ss_cold and ff_hot (84.97, 77.88 and 82.10 dB with the balanced-point estimate, in the
 same model before the static table was taken with the loop running), so DAC mismatch alone sets
-the SNDR of 75.7 to 76.0 dB at every corner (model bench in the CI run above).
+the SNDR of 75.7 to 76.0 dB at every corner (`model` on commit dbf3677).
 
 The model now samples its input through the track phase's lag, measured at each input level by a
 block run at the corner (`doc/notes/track_phase.md`). At 1 kHz the lag changes little: the model

@@ -226,3 +226,20 @@ The percentages are of the largest value of each state in the run. CRES and CINT
 of the README's run. The `adc` bench's cpu_seconds adds the block runs beside the transient to
 the transient's own, which is how the release before read 2,190 CPU seconds at tt alone. The
 bench now also prints the transient's time points and iterations.
+
+## With the PMOS comparator drawn
+
+The full runs above were made with the first release's NMOS comparator. With the PMOS comparator
+drawn and extracted, the adc transient takes more time points (52,155 to 60,247 accepted at
+ss_cold and ff_hot against 47,173 and 52,673), since its decisions near the threshold take longer,
+and the first CI run with it took 34 minutes (2,054 s, commit a103507). The deck's vntol and abstol
+went back to their defaults there for a reason of accuracy (`adc_deck_tolerance.md`), which left
+the time points within 0.5%.
+
+The largest of the other benches was then `bias_startup`: 23 runs a CI run (three corners and 20
+samples), each of 10 ms at a 0.2 us step limit, so over 50,000 time points and about 165 CPU s. The
+bench now runs the fast ramp for 50 us at 0.2 us and the slow ramp for its 10 ms at 2 us, 308 and
+5,398 time points at tt. Its figures at tt stayed those of the one-transient deck: 4.38 us, and 4.32
+to 4.45 us over the 20 samples (`signoff sim signoff/nilshape.toml bias_startup --corner tt` on
+commit 5a86ae4). The slow ramp's start-up counts from the supply reaching its final value, and at tt
+the bias has settled before then, so its figure is 0 in both decks.
