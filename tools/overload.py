@@ -73,7 +73,8 @@ def code_table(rows):
 
 
 def cases_section(cases, folders, groups):
-    """Figure rows, code sections, whether anything failed and the cases that did not recover."""
+    """Figure rows, code sections, whether anything failed, and each case that did not recover
+    or whose run failed, with True where the run failed."""
     results, sections, broken, missed = [], [], False, []
     for bench, corner, level in cases:
         run = folders[bench]
@@ -82,8 +83,10 @@ def cases_section(cases, folders, groups):
         cells, failed, within = case_cells(log, fault)
         results.append(cells)
         broken = broken or failed or not within
-        if not within:
-            missed.append(f"{level} V at {corner}")
+        if failed:
+            missed.append((f"{level} V at {corner}", True))
+        elif not within:
+            missed.append((f"{level} V at {corner}", False))
         sections += [f"### {level} V at {corner}", "",
                      f"The run is in {figures.run_folder(run, bench, corner)}.", ""]
         try:
@@ -116,10 +119,15 @@ def main():
     groups, netlists = figures.summaries([args.positive, args.negative], "overload")
     folders = {POSITIVE: args.positive, NEGATIVE: args.negative}
     rows, sections, broken, missed = cases_section(CASES, folders, groups)
-    if missed:
-        held = (f"The recovery misses the limit at {' and '.join(missed)}, and doc/notes/overload.md "
-                "gives the cause. ")
-    else:
+    failed = [case for case, run_failed in missed if run_failed]
+    short = [case for case, run_failed in missed if not run_failed]
+    held = ""
+    if short:
+        held += (f"The recovery misses the limit at {' and '.join(short)}, and doc/notes/overload.md "
+                 "gives the cause. ")
+    if failed:
+        held += f"The run at {' and '.join(failed)} failed, and the table gives its error. "
+    if not missed:
         held = "The recovery holds in every case. "
     header = ["Figure"] + [f"{level} V, {corner}" for _, corner, level in CASES]
 

@@ -136,7 +136,7 @@ clock of the seven registers that must see every edge and its tree (`doc/notes/l
 
 | Record | Run | Figures |
 |---|---|---|
-| Overload recovery | `make overload`, `doc/overload_recovery.md` (E) | Largest code error from the fifth conversion after +1.3 V for nine conversions, and after -1.3 V at tt, against 4; the record names its commit |
+| Overload recovery | `make overload`, `doc/overload_recovery.md` (E, commit dbf3677) | Largest code error from the fifth conversion after +1.3 V for nine conversions: 1.00 and 1.05 LSB at tt and ff_hot, and 1.00 LSB after -1.3 V at tt, against 4; the run at ss_cold stopped on a time step too small (open) |
 | Large inputs | `make large_inputs`, `doc/large_inputs.md` (E, NMOS comparator) | 8 LSB ramp at -450 and +450 LSB at tt and ff_hot: mean code error -0.01 to -0.07 LSB, ramp error 1.16 to 1.48 LSB, model one step 0.00 to 0.22 LSB rms, model free-running 0.00 to 0.59 LSB rms but 1.09 at +450 LSB at tt, which misses 1 LSB; not rerun with the PMOS comparator |
 | Static inputs | `make static_inputs`, `model/static_error.csv` (E, NMOS comparator) | Largest static error with the loop running 0.002, 0.004 and 0.041 LSB; gain error -0.0002, +0.0008 and -0.0041%; not rerun with the PMOS comparator |
 | 25 kHz sine | `make sine`, `doc/sine.md` (E, NMOS comparator) | 40 conversions of a -1 dBFS sine at tt: model one step 0.24 LSB rms with the track lag, free-running 0.85; not rerun with the PMOS comparator |

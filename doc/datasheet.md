@@ -68,6 +68,12 @@ reporting each conversion. Once the input is back in range, the conversion after
 the loop from rest, and as after reset the first four codes after the input returns should be
 discarded.
 
+In an overload the comparator-side nodes swing beyond the supplies. At +1.3 V for nine conversions
+they reach -0.218 to 1.164 V at tt and -0.165 to 1.140 V at ff_hot, so the comparator's input gates
+stay below VDDA (`make overload` on commit dbf3677). The run at ss_cold stopped on a time step too
+small with the deck's present tolerances. With the looser tolerances of the record on commit 85864fb
+the gates rose 123 mV above VDDA for 29 ns at ss_cold, and the recovery there was 1.84 LSB.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -133,7 +139,7 @@ offsets and gain errors are untrimmed.
 | Static error of the front end | largest over ±0.891 V, loop running | 0.002 | 0.004 | 0.041 | LSB | E | static_inputs |
 | Static error after a best-fit line | as above; the project's row asks at most 0.012 | 0.0009 | 0.0018 | 0.0214 (open) | LSB | E | static_inputs |
 | Gain error | slope of the static error over ±0.891 V | -0.0002 | +0.0008 | -0.0041 | % | E | static_inputs |
-| Overload recovery | largest code error from the fifth conversion after +1.3 V for nine conversions | 1.00 | 1.00 | 0.95 | LSB | E | overload |
+| Overload recovery | largest code error from the fifth conversion after +1.3 V for nine conversions | 1.00 | (open) | 1.05 | LSB | E | overload |
 | Overload recovery, -1.3 V | as above | 1.00 | | | LSB | E | overload |
 | Mean code error at large inputs | 8 LSB ramp at -450 and at +450 LSB | -0.01, -0.07 | | -0.01, -0.06 | LSB | E | large_inputs |
 | Model against transistor codes | 20-conversion ramp from reset, free-running | 0.95 | 1.16 (open) | 0.00 | LSB rms | E and M | adc |
