@@ -237,9 +237,10 @@ budgets of the design: mismatch is allotted 1 dB of the 66 dB row, not 1 dB of t
 
 ## Curves
 
-The curves are drawn by `make plots PLOT_RUNS="build/signoff/nilshape build/runs/amp"`
-(`tools/plots.py`) from the CI run above and, for the gain samples at ss_cold and ff_hot, from the
-amp_gain run with samples at every corner.
+The curves are drawn by `tools/plots.py`. The model's curves and the ramp come from the `model` and
+`adc` runs of commit dbf3677 (`python3 tools/plots.py build/model_fix build/adc_fix --only NAME`).
+The gain curve comes from the CI run of commit 8409573 and, for the gain samples at ss_cold and
+ff_hot, from the amp_gain run with samples at every corner; amp_core has not changed since.
 
 The model's output spectrum at the worst of the 50 draws, at the corner with the lowest SNDR. The
 noise rises at 40 dB a decade above the band, as a second-order loop shapes it.
