@@ -557,7 +557,10 @@ comparator extracted.
        pair, up to 0.34 mV of x2 a conversion at ff_hot.
      - serious
      - vntol and abstol at their defaults in the adc, overload and sine decks, for the same time
-       points (``doc/notes/adc_deck_tolerance.md``). A self-timed comparator reset, which cuts the
-       pair's gate current, was tried and not kept.
+       points (``doc/notes/adc_deck_tolerance.md``): noise_shaping reads 8.6, 8.9 and 3.1% and
+       model_agreement 0.95, 1.16 and 0.00 LSB. At ss_cold 75 uV a conversion is left, which a
+       reltol of 1e-4 removes at 1.93 times the time points, so model_agreement at ss_cold is open
+       in signoff/pending. A self-timed comparator reset, which cuts the pair's gate current, was
+       tried and not kept.
      - noise_shaping and model_agreement rows at every corner in CI.
 
