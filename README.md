@@ -146,9 +146,12 @@ clock of the seven registers that must see every edge and its tree (`doc/notes/l
 
 ### Time
 
-CI (`.ci/run`) took @CI_TIME@ on a clean clone of commit f3632c0 with an empty HOME, on this 8-core
-machine with three `make overload` transients still running beside it for its first @OVERLAP@
-minutes. The last CI run of the honest-figures release had taken 53 minutes, and the first with the
+CI (`.ci/run`) took 37 minutes (2,201 s) on a clean clone of commit f3632c0 with an empty HOME, on
+this 8-core machine with three `make overload` transients still running beside it for its first 7
+minutes. `amp_core` and `comparator` ended SIGNOFF PASS, `nilshape` SIGNOFF OPEN with only the rows
+of `signoff/pending` open, and every planted fault was caught (3 of 3 in `nilshape`, 1 of 1 in each
+other configuration). The rows of `nilshape` took 1,886 s, of which the three `adc` runs took 1,611,
+1,535 and 1,735 CPU seconds at tt, ss_cold and ff_hot, and its faults stage 299 s. The last CI run of the honest-figures release had taken 53 minutes, and the first with the
 PMOS comparator drawn 34 minutes (2,054 s, commit a103507). One whole-converter run is the floor:
 each `adc` corner took 1,560 to 1,870 CPU seconds beside the other benches, including the model's
 block runs beside its transient, and the faults stage follows the rows. What was done to come
