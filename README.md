@@ -151,7 +151,8 @@ this 8-core machine with three `make overload` transients still running beside i
 minutes. `amp_core` and `comparator` ended SIGNOFF PASS, `nilshape` SIGNOFF OPEN with only the rows
 of `signoff/pending` open, and every planted fault was caught (3 of 3 in `nilshape`, 1 of 1 in each
 other configuration). The rows of `nilshape` took 1,886 s, of which the three `adc` runs took 1,611,
-1,535 and 1,735 CPU seconds at tt, ss_cold and ff_hot, and its faults stage 299 s. The last CI run of the honest-figures release had taken 53 minutes, and the first with the
+1,535 and 1,735 CPU seconds at tt, ss_cold and ff_hot, and its faults stage 299 s. CI ended 300 s
+after the longest `adc` run (ff_hot) ended. The last CI run of the honest-figures release had taken 53 minutes, and the first with the
 PMOS comparator drawn 34 minutes (2,054 s, commit a103507). One whole-converter run is the floor:
 each `adc` corner took 1,560 to 1,870 CPU seconds beside the other benches, including the model's
 block runs beside its transient, and the faults stage follows the rows. What was done to come
