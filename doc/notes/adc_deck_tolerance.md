@@ -41,7 +41,25 @@ a conversion. The defaults keep the charge for the same time points.
 ## Fix
 
 The adc, overload and sine decks take reltol 1e-3 with trapezoidal integration and leave vntol and
-abstol at their defaults. The swing and comparator-side block runs of the model keep the looser
+abstol at their defaults.
+
+That is not the whole fix at ss_cold. The full runs of commit dbf3677 read a filter error of 8.6,
+8.9 and 3.1% and a free-running model agreement of 0.95, 1.16 and 0.00 LSB at tt, ss_cold and
+ff_hot, and x2 still drifts by 65 uV rms a conversion at ss_cold. The first six conversions at
+ss_cold in scratch decks gave:
+
+| Deck, trap | Drift (uV) | Time points | Iterations |
+|---|---|---|---|
+| reltol 1e-3, vntol and abstol at their defaults (the adc bench) | -75 | 23,618 | 75,709 |
+| the same, vntol 1e-7 | -56 | 23,491 | 76,232 |
+| the same, abstol 2e-13 | -56 | 23,564 | 76,157 |
+| reltol 5e-4 | -20 | 28,747 | 92,606 |
+| reltol 3e-4 | -16 | 33,385 | 105,887 |
+| reltol 1e-4 | -13 | 45,576 | 143,108 |
+
+At ss_cold the Newton tolerance is set by reltol, 0.5 mV on a 0.5 V node. A reltol of 5e-4 takes
+most of the drift off for 22% more time points; the row model_agreement at ss_cold stays open in
+signoff/pending until the whole converter has been run with it. The swing and comparator-side block runs of the model keep the looser
 tolerances, because their comparator is not clocked.
 
 ## Gate current of the input pair
