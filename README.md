@@ -65,8 +65,9 @@ codes dither around the ramp as the loop shapes the quantization error. The mode
 the reset state, gives 12 of the 20 one or two codes apart, and started from the transistor run's
 own loop-filter states at each conversion it misses 3 by one code. The free-running figure at
 ss_cold misses the 1 LSB row: the deck still loses a little charge on the floating comparator side
-at every decision of the PMOS comparator there, which a tighter reltol removes at twice the time
-points (`doc/notes/adc_deck_tolerance.md`). It is listed in `signoff/pending`.
+at every decision of the PMOS comparator there, which a reltol of 5e-4 mostly removes for 22% more
+time points in a six-conversion deck (`doc/notes/adc_deck_tolerance.md`). It is listed in
+`signoff/pending`.
 
 ### Model
 
