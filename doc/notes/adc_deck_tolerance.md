@@ -58,8 +58,11 @@ ss_cold in scratch decks gave:
 | reltol 1e-4 | -13 | 45,576 | 143,108 |
 
 At ss_cold the Newton tolerance is set by reltol, 0.5 mV on a 0.5 V node. A reltol of 5e-4 takes
-most of the drift off for 22% more time points; the row model_agreement at ss_cold stays open in
-signoff/pending until the whole converter has been run with it. The swing and comparator-side block runs of the model keep the looser
+most of the drift off for 22% more time points. A scratch copy of the adc deck at ss_cold with a
+reltol of 5e-4 converted the whole ramp with 63,124 accepted time points against 52,155 and read a
+filter error of 2.93%, a free-running model agreement of 0.671 LSB and one step 0.000, with the
+model parameters of the run of commit dbf3677. The row model_agreement at ss_cold stays open in
+signoff/pending until the adc bench takes that reltol and CI has run it at every corner. The swing and comparator-side block runs of the model keep the looser
 tolerances, because their comparator is not clocked.
 
 ## Gate current of the input pair
