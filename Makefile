@@ -9,7 +9,7 @@ CONFIG := signoff/nilshape.toml
 RTL := rtl/nilshape_ctrl.sv rtl/nilshape_cosim.sv
 
 .PHONY: all setup rtl synth gds plots adc model logic flow check test pending clean crossed adc_offset \
-  static_inputs power_up_order large_inputs overload sine
+  static_inputs power_up_order large_inputs overload end_codes sine
 
 all: rtl synth gds
 
@@ -132,20 +132,23 @@ power_up_order: setup all
 	cat build/static/power/ordered.log build/static/power/reference_first.log; \
 	python3 tools/power_up.py build/static/power/ordered build/static/power/reference_first || status=1; exit $$status
 
-# the whole converter through an overload of either sign, written to doc/overload_recovery.md,
-# outside CI; OVERLOAD_BEFORE may name the --out folder of a run made before the overload rule
-# the two signs run side by side, so four runs share the machine at the default
+# the whole converter through an overload of either sign, and of the positive sign with a return
+# near full scale, written to doc/overload_recovery.md, outside CI; OVERLOAD_BEFORE may name the
+# --out folder of a run made before the overload rule
+# the three calls run side by side, so seven runs share the machine at the default
 OVERLOAD_JOBS ?= 3
 OVERLOAD_BEFORE ?=
 
 overload: setup all
-	python3 tools/overload.py --record build/overload/positive build/overload/negative
+	python3 tools/overload.py --record build/overload/positive build/overload/negative build/overload/full_scale
 	status=0; signoff sim tools/overload.toml overload --corner tt,ss_cold,ff_hot -j $(OVERLOAD_JOBS) \
 	  --out build/overload/positive > build/overload/positive.log 2>&1 & \
 	signoff sim tools/overload.toml overload_negative --corner tt \
-	  --out build/overload/negative > build/overload/negative.log 2>&1 & wait; \
-	cat build/overload/positive.log build/overload/negative.log; \
-	python3 tools/overload.py build/overload/positive build/overload/negative \
+	  --out build/overload/negative > build/overload/negative.log 2>&1 & \
+	signoff sim tools/overload.toml overload_full_scale --corner tt,ss_cold,ff_hot -j $(OVERLOAD_JOBS) \
+	  --out build/overload/full_scale > build/overload/full_scale.log 2>&1 & wait; \
+	cat build/overload/positive.log build/overload/negative.log build/overload/full_scale.log; \
+	python3 tools/overload.py build/overload/positive build/overload/negative build/overload/full_scale \
 	  $(if $(OVERLOAD_BEFORE),--before $(OVERLOAD_BEFORE)) || status=1; exit $$status
 
 clean:
@@ -161,6 +164,19 @@ large_inputs: setup all
 	    --out build/large/$$bench > build/large/$$bench.log 2>&1 & done; wait; \
 	cat build/large/large_negative.log build/large/large_positive.log; \
 	python3 tools/large_inputs.py build/large || status=1; exit $$status
+
+# the 8 LSB ramp from either end code, rising from code 0 at ss_cold and ff_hot (tt runs in CI) and
+# falling from code 1055 at every corner, written to doc/end_codes.md, outside CI
+END_CODES_JOBS ?= 3
+
+end_codes: setup all
+	python3 tools/end_codes.py --record build/end_codes
+	status=0; signoff sim tools/end_codes.toml adc_low_end --corner ss_cold,ff_hot -j 2 \
+	  --out build/end_codes/adc_low_end > build/end_codes/adc_low_end.log 2>&1 & \
+	signoff sim tools/end_codes.toml adc_high_end --corner tt,ss_cold,ff_hot -j $(END_CODES_JOBS) \
+	  --out build/end_codes/adc_high_end > build/end_codes/adc_high_end.log 2>&1 & wait; \
+	cat build/end_codes/adc_low_end.log build/end_codes/adc_high_end.log; \
+	python3 tools/end_codes.py build/end_codes || status=1; exit $$status
 
 # the whole converter converting a -1 dBFS 25 kHz sine at tt, written to doc/sine.md, outside CI
 sine: setup all

@@ -126,16 +126,17 @@ def time_reversal(log):
     return match.group(1) if match else None
 
 
-def deck(env, vvp, stop, folder, offset=0.0, cells=None):
+def deck(env, vvp, stop, folder, offset=0.0, cells=None, falling=False):
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     cells = cells or env["SIGNOFF_NETLIST"]
     vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
     lsb = 2 * vref / UNITS
-    slope = RAMP_LSB * lsb / ((CONVERSIONS - 1) * CYCLES * PERIOD)
+    direction = -1 if falling else 1
+    slope = direction * RAMP_LSB * lsb / ((CONVERSIONS - 1) * CYCLES * PERIOD)
     # first sampling edge: reset release, synchroniser, then 12 cycles of track
     start = RESET_END + 15 * PERIOD
-    low = (offset - RAMP_LSB / 2) * lsb - slope * start
-    high = low + slope * stop
+    begin = (offset - direction * RAMP_LSB / 2) * lsb - slope * start
+    end = begin + slope * stop
     stdcells = blocks.stdcells()
     logic = (ROOT / "benches" / "ctrl_io.inc").read_text().replace("@VVP@", str(vvp))
     ports = " ".join(["VINP VINN VREF VCM VDDA VDDD VSS TRACK TOPRST CMPCLK AMPEN RESRST INT1 INT2 LFRST"]
@@ -158,9 +159,9 @@ def deck(env, vvp, stop, folder, offset=0.0, cells=None):
 {supplies(vdd, vddd, vref, vcm)}
 
 * differential ramp, 50 ohm a side
-VINDP SRCP 0 PWL(0 {vcm + low / 2} {stop} {vcm + high / 2})
+VINDP SRCP 0 PWL(0 {vcm + begin / 2} {stop} {vcm + end / 2})
 RINP SRCP VINP 50
-VINDN SRCN 0 PWL(0 {vcm - low / 2} {stop} {vcm - high / 2})
+VINDN SRCN 0 PWL(0 {vcm - begin / 2} {stop} {vcm - end / 2})
 RINN SRCN VINN 50
 
 * clock and reset
@@ -222,6 +223,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--offset", type=float, default=0.0,
                         help="middle of the ramp, in LSB from zero input (default 0)")
+    parser.add_argument("--falling", action="store_true",
+                        help="ramp down through the same 8 LSB instead of up")
     parser.add_argument("--static-corner", default=None,
                         help="corner whose rows of the static-error table the model reads (default: this one)")
     args = parser.parse_args()
@@ -237,7 +240,7 @@ def main():
         cells = netlist.corner_netlist(env, folder)
     except netlist.NetlistError as error:
         sys.exit(f"adc: {error}")
-    time, waves, cpu, params = transient_beside_model(folder, "adc", deck(env, vvp, stop, folder, args.offset, cells),
+    time, waves, cpu, params = transient_beside_model(folder, "adc", deck(env, vvp, stop, folder, args.offset, cells, args.falling),
                                                       PROBES, stop, args.static_corner)
     try:
         cost = transient_cost((folder / "ngspice.log").read_text())

@@ -96,16 +96,18 @@ def first_sample():
     return RESET_END + 15 * PERIOD
 
 
-def inputs(env, sign):
-    """The differential input as a function of time: the overload, then the ramp."""
+def inputs(env, sign, level=None):
+    """The differential input as a function of time: the overload, then the ramp from level (V),
+    by default 4 LSB below zero."""
     lsb = 2 * float(env["SIGNOFF_VREF"]) / UNITS
     frame = CYCLES * PERIOD
     back = first_sample() + OVERLOAD_CONVERSIONS * frame
     slope = RAMP_LSB * lsb / (RAMP_CONVERSIONS * frame)
     step = first_sample() + (OVERLOAD_CONVERSIONS - 1) * frame + (STEP_CYCLE - 12) * PERIOD
+    start = -RAMP_LSB / 2 * lsb if level is None else level
 
     def differential(time):
-        return np.where(time < step, sign * OVERLOAD, -RAMP_LSB / 2 * lsb + slope * (time - back))
+        return np.where(time < step, sign * OVERLOAD, start + slope * (time - back))
 
     return differential, step
 
@@ -114,11 +116,12 @@ def stop_time():
     return RESET_END + (CONVERSIONS + 1) * CYCLES * PERIOD + 4 * PERIOD
 
 
-def deck(env, vvp, sign):
+def deck(env, vvp, sign, level=None):
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
     stop = stop_time()
-    differential, step = inputs(env, sign)
+    differential, step = inputs(env, sign, level)
+    back_level = float(differential(np.array(first_sample() + OVERLOAD_CONVERSIONS * CYCLES * PERIOD)))
     edge = 1e-9
     times = [0.0, step, step + edge, stop]
     values = differential(np.array(times))
@@ -144,7 +147,7 @@ def deck(env, vvp, sign):
 * supplies behind their source impedances
 {supplies(vdd, vddd, vref, vcm)}
 
-* {sign * OVERLOAD:+.2f} V differential, then the ramp, 50 ohm a side
+* {sign * OVERLOAD:+.2f} V differential, then the ramp from {back_level:+.4f} V, 50 ohm a side
 VINDP SRCP 0 {source(1)}
 RINP SRCP VINP 50
 VINDN SRCN 0 {source(-1)}
@@ -220,6 +223,9 @@ def report(env, time, waves, cpu_seconds, params):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--negative", action="store_true", help=f"overload at -{OVERLOAD} V instead of +{OVERLOAD} V")
+    parser.add_argument("--back", type=float, default=None,
+                        help="differential input (V) at which the ramp starts after the overload "
+                             "(default 4 LSB below zero)")
     args = parser.parse_args()
     sign = -1 if args.negative else 1
 
@@ -228,7 +234,7 @@ def main():
     vvp = compile_logic(folder)
     spiceinit(folder)
     stop = stop_time()
-    time, waves, cpu, params = transient_beside_model(folder, "overload", deck(env, vvp, sign), PROBES, stop)
+    time, waves, cpu, params = transient_beside_model(folder, "overload", deck(env, vvp, sign, args.back), PROBES, stop)
     try:
         report(env, time, waves, cpu, params)
     except (measure.MeasureError, OverloadError) as error:

@@ -71,5 +71,32 @@ class Cost(unittest.TestCase):
                 adc.transient_cost(log)
 
 
+
+class RampInput(unittest.TestCase):
+    """The deck's differential ramp at the sampling edges, ideal codes from 527.5."""
+
+    def inputs(self, offset, falling):
+        env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2", "SIGNOFF_VREF": "1.0", "SIGNOFF_VCM": "0.5",
+               "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+        stop = adc.RESET_END + (adc.CONVERSIONS + 1) * adc.CYCLES * adc.PERIOD + 4 * adc.PERIOD
+        with tempfile.TemporaryDirectory() as folder:
+            text = adc.deck(env, "logic.vvp", stop, pathlib.Path(folder), offset, falling=falling)
+        sources = {}
+        for side in ("VINDP", "VINDN"):
+            line = next(line for line in text.splitlines() if line.startswith(side))
+            sources[side] = pwl_times(line)
+        edges = adc.RESET_END + 15 * adc.PERIOD + adc.CYCLES * adc.PERIOD * np.arange(adc.CONVERSIONS)
+        differential = np.interp(edges, *sources["VINDP"]) - np.interp(edges, *sources["VINDN"])
+        return 527.5 + differential / (2.0 / adc.UNITS)
+
+    def test_rising_from_code_zero(self):
+        np.testing.assert_allclose(self.inputs(-523.5, False), 8 * np.arange(20) / 19, atol=1e-6)
+
+    def test_falling_from_code_1055(self):
+        np.testing.assert_allclose(self.inputs(523.5, True), 1055 - 8 * np.arange(20) / 19, atol=1e-6)
+
+    def test_mid_scale_ramp_rises_by_default(self):
+        np.testing.assert_allclose(self.inputs(0.0, False), 523.5 + 8 * np.arange(20) / 19, atol=1e-6)
+
 if __name__ == "__main__":
     unittest.main()

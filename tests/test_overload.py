@@ -51,6 +51,14 @@ class Deck(unittest.TestCase):
             np.testing.assert_allclose(values[9:] / LSB, -4 + 8 * np.arange(15) / 19, atol=1e-9)
             self.assertTrue(edges[8] < step < edges[9] - 12 * PERIOD)
 
+    def test_return_near_full_scale(self):
+        env = {"SIGNOFF_VREF": "1.0"}
+        differential, _ = overload.inputs(env, 1, 0.9)
+        edges = overload.first_sample() + 32 * PERIOD * np.arange(overload.CONVERSIONS)
+        values = differential(edges)
+        np.testing.assert_allclose(values[:9], 1.3)
+        np.testing.assert_allclose((values[9:] - 0.9) / LSB, 8 * np.arange(15) / 19, atol=1e-9)
+
 
 class Recovery(unittest.TestCase):
     def test_largest_error_from_the_fifth_conversion_after_the_return(self):

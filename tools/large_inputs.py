@@ -34,8 +34,9 @@ def read_conversions(path):
             for match in figures.conversion_lines(path, CONVERSION_LINE, CONVERSIONS)]
 
 
-def run_cells(log, fault):
+def run_cells(log, fault, limits=None):
     """Cells of one run, its conversions, and the limits it missed or could not show."""
+    limits = LIMITS if limits is None else limits
     if fault:
         return [f"FAIL ({fault.replace('|', '/')})"] * len(COLUMNS), [], ["the run failed"]
     try:
@@ -52,8 +53,8 @@ def run_cells(log, fault):
             misses.append(str(error))
             continue
         cells.append(form.format(value))
-        if name in LIMITS and value > LIMITS[name]:
-            misses.append(f"{name} {value:.2f} over {LIMITS[name]}")
+        if name in limits and value > limits[name]:
+            misses.append(f"{name} {value:.2f} over {limits[name]}")
     return cells, conversions, misses
 
 

@@ -14,8 +14,12 @@ from tools import figures  # noqa: E402
 
 POSITIVE = "overload"
 NEGATIVE = "overload_negative"
-CASES = [(POSITIVE, "tt", f"+{OVERLOAD}"), (POSITIVE, "ss_cold", f"+{OVERLOAD}"),
-         (POSITIVE, "ff_hot", f"+{OVERLOAD}"), (NEGATIVE, "tt", f"-{OVERLOAD}")]
+FULL_SCALE = "overload_full_scale"
+# the ramp that follows the overload of overload_full_scale starts here (V)
+FULL_SCALE_BACK = 0.9
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CASES = [*[(POSITIVE, corner, f"+{OVERLOAD}") for corner in CORNERS], (NEGATIVE, "tt", f"-{OVERLOAD}"),
+         *[(FULL_SCALE, corner, f"+{OVERLOAD} then +{FULL_SCALE_BACK}") for corner in CORNERS]]
 DOC = ROOT / "doc" / "overload_recovery.md"
 CONVERSION_LINE = re.compile(r"^conversion\s+(\d+): input\s+(-?\d+\.\d+), code\s+(\d+), model\s+(\d+), "
                              r"model without rule\s+(\d+), held ([01])$")
@@ -105,19 +109,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("positive", type=pathlib.Path, help=f"the --out folder of the signoff sim call of {POSITIVE}")
     parser.add_argument("negative", type=pathlib.Path, help=f"the --out folder of the signoff sim call of {NEGATIVE}")
+    parser.add_argument("full_scale", type=pathlib.Path,
+                        help=f"the --out folder of the signoff sim call of {FULL_SCALE}")
     parser.add_argument("--before", type=pathlib.Path,
                         help=f"the --out folder of a {POSITIVE} run at tt made before the logic held the loop filter")
     parser.add_argument("--record", action="store_true", help="note the state of the tree before the runs start")
     args = parser.parse_args()
 
     if args.record:
-        for folder in {args.positive.parent, args.negative.parent} | ({args.before.parent} if args.before else set()):
+        folders = {args.positive.parent, args.negative.parent, args.full_scale.parent}
+        for folder in folders | ({args.before.parent} if args.before else set()):
             figures.record_state(folder, ROOT)
         return
     state = figures.recorded_state(args.positive.parent)
 
-    groups, netlists = figures.summaries([args.positive, args.negative], "overload")
-    folders = {POSITIVE: args.positive, NEGATIVE: args.negative}
+    groups, netlists = figures.summaries([args.positive, args.negative, args.full_scale], "overload")
+    folders = {POSITIVE: args.positive, NEGATIVE: args.negative, FULL_SCALE: args.full_scale}
     rows, sections, broken, missed = cases_section(CASES, folders, groups)
     failed = [case for case, run_failed in missed if run_failed]
     short = [case for case, run_failed in missed if not run_failed]
@@ -166,7 +173,8 @@ def main():
         "The whole converter runs on transistors with its logic in d_cosim. After reset it converts "
         f"{OVERLOAD} V differential of either sign for {OVERLOAD_CONVERSIONS} conversions, and then the 8 LSB "
         "ramp of the adc bench from 4 LSB below zero, at the same slope, for "
-        f"{CONVERSIONS - OVERLOAD_CONVERSIONS} conversions. Every code is judged from conversion "
+        f"{CONVERSIONS - OVERLOAD_CONVERSIONS} conversions. In the cases marked +{FULL_SCALE_BACK} the ramp "
+        f"starts at +{FULL_SCALE_BACK} V instead, 52 LSB inside full scale. Every code is judged from conversion "
         f"{FIRST_JUDGED} after the input returns, against {RECOVERY_LIMIT} LSB, as a reset would be. "
         f"{held}"
         "The model runs on the same inputs with parameters from its own block runs at the corner, with "
