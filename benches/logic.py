@@ -15,7 +15,7 @@ MONITOR = CASES / "nilshape_frame_monitor.sv"
 CONVERTER = CASES / "nilshape_converter.sv"
 ACTIVITY_BENCH = CASES / "tb_nilshape_activity.sv"
 
-CONVERSION_FIGURES = ("checked", "overloads", "recovery_checked", "failures", "unknown_outputs")
+CONVERSION_FIGURES = ("checked", "overloads", "recovery_checked", "end_ramp_checked", "failures", "unknown_outputs")
 RESET_FIGURES = ("reset_cases", "failures", "unknown_outputs")
 ACTIVITY_FIGURES = ("recorded", "overloads", "failures", "unknown_outputs")
 # conversions in the activity file, at least
@@ -78,6 +78,7 @@ def judge(conversions, reset, activity):
         "checked": run["checked"],
         "overloads": run["overloads"],
         "recovery_checked": run["recovery_checked"],
+        "end_ramp_checked": run["end_ramp_checked"],
         "unknown_outputs": run["unknown_outputs"] + held["unknown_outputs"],
         "reset_cases": held["reset_cases"],
         "activity_conversions": recorded,

@@ -332,6 +332,11 @@ def run(vin, parameters, array, errors, state=(0.0, 0.0), offsets=True, static_e
         x2 = x2 + np.where(held, 0.0, side_loss(parameters, divider * top + x2))
         codes[:, n] = code
 
+        # A hold ends at this window with the comparator side on the top plates. Once they
+        # are back at VCM it keeps (1 - k) of the residue, and the loop runs on from there.
+        x1 = np.where(held, 0.0, x1)
+        x2 = np.where(held, (1 - k) * top, x2)
+
         # amplifier window, INT1, then INT2 of the next frame
         if beyond_linear is not None:
             line = parameters.gain * (top + errors.amplifier[:, n]) + amp_offset
@@ -342,12 +347,11 @@ def run(vin, parameters, array, errors, state=(0.0, 0.0), offsets=True, static_e
         x2 = x2 + side_loss(parameters, x2)
 
         # overload rule: a code of 0 or 1055 shorts the loop filter from this amplifier
-        # window to the end of the next frame, whose residue is discarded as well
+        # window to that of the next conversion whose code lies inside
         if overload_rule:
-            overloaded = (code == 0) | (code == dac.UNITS - 1)
-            x1 = np.where(overloaded | held, 0.0, x1)
-            x2 = np.where(overloaded | held, 0.0, x2)
-            held = overloaded
+            held = (code == 0) | (code == dac.UNITS - 1)
+            x1 = np.where(held, 0.0, x1)
+            x2 = np.where(held, 0.0, x2)
     return codes, states
 
 

@@ -3,10 +3,11 @@
 // comparator decision on each falling edge of cycles 13 to 23 and registers the
 // code at the start of cycle 24. Reset is asserted asynchronously, released on
 // the clock, and holds the frame in track with every loop-filter capacitor
-// shorted and the amplifier running into its shorted outputs, as an overload
-// (a code of 0 or 1055) does from cycle 24 to the end of the next frame. Only the synchroniser and the counter see every clock
-// edge, and every other register sits behind a clock gate that passes only the
-// edges on which it may change.
+// shorted and the amplifier running into its shorted outputs. A code of 0 or
+// 1055 does the same to the loop filter from cycle 24 until cycle 24 of the
+// next conversion whose code lies inside. Only the synchroniser and the
+// counter see every clock edge, and every other register sits behind a clock
+// gate that passes only the edges on which it may change.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -111,9 +112,9 @@ module nilshape_ctrl #(
 
   assign code_enable = next_cycle == AMP_FIRST;
 
-  // Every edge on which a rising-edge phase, VALID or the overload state can
-  // change. The reset values are those of cycle 0, so the first frame after
-  // release needs no edge of its own.
+  // Every edge on which a rising-edge phase, VALID or the hold can change. The
+  // reset values are those of cycle 0, so the first frame after release needs
+  // no edge of its own.
   assign phase_enable = next_cycle == 0 || next_cycle == INT2_FIRST || next_cycle == INT2_LAST + 1
                      || next_cycle == SAMPLE_CYCLE || next_cycle == RESRST_FIRST
                      || next_cycle == AMP_FIRST || next_cycle == AMP_FIRST + 1
@@ -130,22 +131,18 @@ module nilshape_ctrl #(
 
   // Overload hold
   // D is 0 exactly when every decision was 0 and 1055 when every one was 1.
-  // overload keeps the last conversion's verdict so that the hold can run to
-  // the end of the frame after it.
+  // The hold is decided afresh at the start of every amplifier window. Held,
+  // the next search sees the top plates through LFRST and gives the code of a
+  // plain SAR. The hold may end only there, where the top plates carry that
+  // search's residue of an LSB or less: LFRST opened at any other top-plate
+  // difference leaves the comparator side (1 - k) of it, a tenth, once the
+  // plates return to VCM.
   logic out_of_range;
-  logic overload;
   logic hold;
   logic next_hold;
 
   assign out_of_range = up == '0 || up == '1;
-
-  always_comb
-    if (next_cycle == AMP_FIRST)
-      next_hold = hold || out_of_range;
-    else if (next_cycle == 0)
-      next_hold = overload;
-    else
-      next_hold = hold;
+  assign next_hold = next_cycle == AMP_FIRST ? out_of_range : hold;
 
   assign lfrst = !running || hold;
 
@@ -161,30 +158,27 @@ module nilshape_ctrl #(
       ampen_phase  <= 1'b0;
       int1         <= 1'b0;
       hold         <= 1'b0;
-      overload     <= 1'b0;
       valid        <= 1'b0;
     end else begin
       toprst       <= next_cycle < SAMPLE_CYCLE;
       int2         <= !next_hold && next_cycle >= INT2_FIRST && next_cycle <= INT2_LAST;
       resrst_phase <= next_hold || next_cycle >= RESRST_FIRST && next_cycle <= LAST_DECISION;
-      ampen_phase  <= !next_hold && next_cycle >= AMP_FIRST && next_cycle < AMP_FIRST + AMP_CYCLES;
+      ampen_phase  <= next_hold || next_cycle >= AMP_FIRST && next_cycle < AMP_FIRST + AMP_CYCLES;
       int1         <= !next_hold && next_cycle == INT1_CYCLE;
       hold         <= next_hold;
       valid        <= next_cycle == AMP_FIRST;
-      if (next_cycle == AMP_FIRST)
-        overload <= out_of_range;
     end
 
-  // RESRST follows lfrst so that it rises at once under reset and drops on the
-  // release edge, which is the start of cycle 0. Under an overload hold
-  // resrst_phase is high as well, so the OR sees no edge when lfrst rises.
-  assign resrst = resrst_phase || lfrst;
+  // RESRST and AMPEN rise at once under reset and drop on the release edge,
+  // which is the start of cycle 0.
+  assign resrst = resrst_phase || !running;
 
   // The amplifier also runs, into its shorted outputs, while the loop filter
   // is held. Left off, its floating internal nodes drift, and at ff_hot the
   // first conversion after a long reset then saw 2% more top-plate
-  // capacitance from its input devices.
-  assign ampen = ampen_phase || lfrst;
+  // capacitance from its input devices. The hold is part of ampen_phase, so
+  // AMPEN stays high without a glitch when a hold ends in the window.
+  assign ampen = ampen_phase || !running;
 
   // Falling-edge phases
   logic track_hold;

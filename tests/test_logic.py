@@ -23,14 +23,15 @@ class TestFigures(unittest.TestCase):
 
     def test_known_runs(self):
         result = logic.judge(case("logic_conversions.log"), case("logic_reset.log"), case("logic_activity.log"))
-        self.assertEqual(result, {"failures": 0, "checked": 300, "overloads": 20, "recovery_checked": 41,
-                                  "unknown_outputs": 0, "reset_cases": 65, "activity_conversions": 64})
+        self.assertEqual(result, {"failures": 0, "checked": 340, "overloads": 24, "recovery_checked": 44,
+                                  "end_ramp_checked": 32, "unknown_outputs": 0, "reset_cases": 65,
+                                  "activity_conversions": 64})
 
     def test_failures_of_both_runs_add_up(self):
         reset = case("logic_reset.log").replace("failures = 0", "failures = 7")
         reset = reset.replace("unknown_outputs = 0", "unknown_outputs = 2")
         result = logic.judge(case("logic_conversions_short_window.log"), reset, case("logic_activity.log"))
-        self.assertEqual(result["failures"], 557)
+        self.assertEqual(result["failures"], 639)
         self.assertEqual(result["unknown_outputs"], 2)
 
     def test_fail_lines_count_when_the_summary_is_lower(self):
@@ -42,7 +43,7 @@ class TestFigures(unittest.TestCase):
         self.assertEqual(logic.judge(case("logic_conversions.log"), reset, case("logic_activity.log"))["failures"], 4)
 
     def test_missing_line_fails(self):
-        for name in ("checked", "overloads", "recovery_checked", "failures", "unknown_outputs"):
+        for name in ("checked", "overloads", "recovery_checked", "end_ramp_checked", "failures", "unknown_outputs"):
             text = "\n".join(line for line in case("logic_conversions.log").splitlines()
                              if not line.startswith(name))
             with self.subTest(name=name), self.assertRaises(logic.BenchError):
@@ -52,9 +53,9 @@ class TestFigures(unittest.TestCase):
             logic.judge(case("logic_conversions.log"), text, case("logic_activity.log"))
 
     def test_garbled_line_fails(self):
-        cases = [("checked = 300", garbled) for garbled in ("checked = 3x00", "checked = ", "checked = -300",
-                                                            "checked = 300.0")]
-        cases.append(("overloads = 20", "overloads = twenty"))
+        cases = [("checked = 340", garbled) for garbled in ("checked = 3x00", "checked = ", "checked = -340",
+                                                            "checked = 340.0")]
+        cases.append(("overloads = 24", "overloads = twenty"))
         for line, garbled in cases:
             text = case("logic_conversions.log").replace(line, garbled)
             with self.subTest(garbled=garbled), self.assertRaises(logic.BenchError):

@@ -93,7 +93,7 @@ class Recovery(unittest.TestCase):
 class Held(unittest.TestCase):
     def waves(self, codes, high=1.2):
         """LFRST as the rule drives it: high from cycle 24 of a frame whose code is 0 or 1055
-        to the end of the next frame."""
+        to cycle 24 of the next."""
         frame = 32 * PERIOD
         samples = 1e-6 + frame * np.arange(len(codes))
         time = np.arange(0, samples[-1] + frame, 0.1e-9)
@@ -101,7 +101,7 @@ class Held(unittest.TestCase):
         for number, code in enumerate(codes):
             if code in (0, 1055):
                 start = samples[number] + 12 * PERIOD
-                lfrst[(time >= start) & (time < start + 8 * PERIOD + frame)] = high
+                lfrst[(time >= start) & (time < start + frame)] = high
         return time, lfrst, samples
 
     def test_held_conversions_follow_the_codes_before_them(self):

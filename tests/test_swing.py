@@ -191,12 +191,31 @@ class Overload(unittest.TestCase):
             self.assertGreater(float(np.max(errors)), 40, msg=f"sign {sign}")
 
     def test_states_after_an_overload(self):
-        # the overloaded conversion and the held one after it both leave the loop filter at rest
+        # Each overloaded conversion leaves the loop filter at rest. The first one back in
+        # range is searched on the top plates and leaves the state of a conversion from rest,
+        # with (1 - k) of its residue r kept on the comparator side through INT2.
+        params = self.params()
         vin = overload_record(1, overloaded=2, back=3)
-        codes, states = loop.convert(vin, self.params(), state=(0.02, -0.03))
+        codes, states = loop.convert(vin, params, state=(0.02, -0.03))
         self.assertEqual(tuple(states[0]), (0.02, -0.03))
-        np.testing.assert_array_equal(states[1:4], np.zeros((3, 2)))
-        self.assertNotEqual(tuple(states[4]), (0.0, 0.0))
+        np.testing.assert_array_equal(states[1:3], np.zeros((2, 2)))
+        code, rest = loop.step(vin[2], params, (0.0, 0.0))
+        self.assertEqual(codes[2], code)
+        residue = rest[0] / (params.a1 * params.gain)
+        self.assertGreater(abs(residue), 0.1 * LSB)
+        self.assertAlmostEqual(states[3][0], rest[0], delta=1e-9)
+        self.assertAlmostEqual(states[3][1], rest[1] + (1 - params.a2) * (1 - params.k) * residue, delta=1e-9)
+
+    def test_ramps_from_either_end_code(self):
+        # codes 0 and 1055 hold the loop filter from inside full scale as well
+        params = self.params()
+        steps = 8 * np.arange(20) / 19
+        for start, direction in ((0.0, 1), (1055.0, -1)):
+            vin = (start + direction * steps - dac.MID_CODE) * LSB
+            codes, _ = loop.convert(vin, params)
+            self.assertIn(int(codes[0]), (0, 1055))
+            errors = np.abs(codes - (dac.MID_CODE + vin / LSB))[4:]
+            self.assertLessEqual(float(np.max(errors)), 4, msg=f"from {start}")
 
     def test_rule_is_inert_without_an_end_code(self):
         vin = np.full(40, 0.98)

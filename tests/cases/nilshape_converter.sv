@@ -23,20 +23,27 @@ module nilshape_converter #(
   // Voltages are in LSB at the input, with 527.5 at zero differential input.
   // The amplifier integrates the top-plate residue onto CRES for as long as
   // AMPEN is high, so two periods give the gain of 17 we aim at. Each CRES
-  // slice shares charge with CINT1 (a1 = 1/4) and then CINT2 (a2 = 1/7, no
-  // Cp), and the two reversed slices put twice the CINT2 state on the
-  // comparator. The amplifier clips at 100 LSB, as the real one saturates,
-  // so that inputs beyond the ends do not wind the loop up.
+  // slice shares charge with CINT1 (a1 = 1/4) and then CINT2 with its Cp
+  // (a2 = 25/(25 + 150 + 16.7)), and the two reversed slices put twice the
+  // CINT2 state on the comparator. The comparator side follows the top plates
+  // by K = 150/(150 + 16.7) through CINT2 against Cp, and follows them
+  // exactly while LFRST joins the two. The amplifier clips at 100 LSB, as the
+  // real one saturates, so that inputs beyond the ends do not wind the loop
+  // up.
   localparam real GAIN_PER_NS = 17.0 / (2 * PERIOD);
   localparam real A1          = 0.25;
-  localparam real A2          = 1.0 / 7.0;
+  localparam real A2          = 25.0 / (25.0 + 150.0 + 16.7);
+  localparam real K           = 150.0 / (150.0 + 16.7);
   localparam real AMP_LIMIT   = 100.0;
+  // time the top-plate switches take to bring the plates to VCM
+  localparam real TOP_SETTLE  = 1.0;
 
   real sampled   = 527.5;
   real cres      = 0.0;
   real cint1     = 0.0;
   real cint2     = 0.0;
   real amp_start = -1.0;
+  bit  top_at_vcm = 1'b1;
 
   initial dec = 1'b0;
 
@@ -51,8 +58,14 @@ module nilshape_converter #(
     end
   endfunction
 
+  // The loop's share of the comparator input, referred to the top plates
   function automatic real loop_input();
-    loop_input = 2.0 * cint2;
+    loop_input = 2.0 * cint2 / K;
+  endfunction
+
+  // Top-plate difference, referred to the input
+  function automatic real top_plates();
+    top_plates = top_at_vcm ? 0.0 : sampled - dac_level(up, dn);
   endfunction
 
   // Sampling
@@ -60,8 +73,12 @@ module nilshape_converter #(
   // comparator input holds from here to the last decision.
   always @(negedge toprst) begin
     sampled = x;
+    top_at_vcm = 1'b0;
     sensed_at_sample = x + loop_input();
   end
+
+  always @(posedge toprst)
+    #(TOP_SETTLE) top_at_vcm = 1'b1;
 
   // Under reset and an overload hold the amplifier runs into its shorted
   // outputs, so only a window that opens with RESRST low charges CRES.
@@ -88,6 +105,12 @@ module nilshape_converter #(
     cint1 = 0.0;
     cint2 = 0.0;
   end
+
+  // LFRST leaves the comparator side at the top-plate difference, and the
+  // plates' later return to VCM takes only K of it away.
+  always @(negedge lfrst)
+    if (lfrst === 1'b0)
+      cint2 = (1.0 - K) * top_plates() / 2.0;
 
   always @(posedge int1) begin
     cint1 = A1 * cres + (1.0 - A1) * cint1;

@@ -43,10 +43,9 @@ module nilshape_frame_monitor #(
   logic [10:0] decisions   = '0;
   logic [10:0] expected_code = '0;
 
-  // Overload state: whether the latest code and the one before it were 0 or
-  // 1055. The latest changes at the start of cycle 24.
-  bit overload_latest   = 0;
-  bit overload_previous = 0;
+  // Whether the latest code was 0 or 1055, which changes at the start of
+  // cycle 24
+  bit overload_latest = 0;
 
   function automatic int weighted(input logic [10:0] bits);
     int weights [11] = '{1, 2, 4, 8, 16, 32, 32, 64, 128, 256, 512};
@@ -85,15 +84,10 @@ module nilshape_frame_monitor #(
       report($sformatf("%s is %b, expected %b", name, actual, expected));
   endtask
 
-  // The loop filter is held from cycle 24 of an overloaded conversion to the
-  // end of the next frame, and longer while the codes stay at the ends.
+  // The loop filter is held from cycle 24 of a conversion whose code is 0 or
+  // 1055 to cycle 24 of the next conversion whose code lies inside.
   function automatic bit held(input int cycle_now);
-    if (cycle_now < 0)
-      held = 0;
-    else if (cycle_now >= AMP_FIRST)
-      held = overload_latest || overload_previous;
-    else
-      held = overload_latest;
+    held = cycle_now >= 0 && overload_latest;
   endfunction
 
   task automatic check_outputs();
@@ -135,7 +129,6 @@ module nilshape_frame_monitor #(
     whole_frame = 0;
     expected_code = '0;
     overload_latest = 0;
-    overload_previous = 0;
     #0.1 check_outputs();
   end
 
@@ -158,7 +151,6 @@ module nilshape_frame_monitor #(
 
     if (cycle == AMP_FIRST) begin
       expected_code = weighted(decisions);
-      overload_previous = overload_latest;
       overload_latest = expected_code == 0 || expected_code == 1055;
     end
 

@@ -12,10 +12,14 @@ module tb_nilshape_ctrl;
   localparam int  DC_SETTLE     = 8;
   localparam int  DC_AVERAGED   = 32;
   localparam int  DC_END        = SPREAD + DC_INPUTS * (DC_SETTLE + DC_AVERAGED);
+  localparam int  END_RAMP      = 20;
+  localparam real END_RAMP_LSB  = 8.0;
+  localparam int  END_JUDGED    = 4;
+  localparam int  ENDS_END      = DC_END + 2 * END_RAMP;
   localparam int  OVERLOADS     = 3;
   localparam int  OVERLOAD_SPAN = 20;
   localparam real RECOVERED     = 4.0;
-  localparam int  CONVERSIONS   = DC_END + OVERLOADS * OVERLOAD_SPAN;
+  localparam int  CONVERSIONS   = ENDS_END + OVERLOAD_SPAN * OVERLOADS;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -35,9 +39,10 @@ module tb_nilshape_ctrl;
   // Inputs
   // Both ends and beyond, a fine ramp through zero, random levels over the
   // whole range, then two steady inputs whose mean code must follow the
-  // input, as it only does with the loop filter at work. Last come overloads
-  // of both signs, each a few conversions beyond full scale and then a
-  // steady input back in range.
+  // input, as it only does with the loop filter at work. Then the 8 LSB ramp
+  // rising from code 0 and falling from code 1055, which start the overload
+  // hold from inside full scale. Last come overloads of both signs, each a
+  // few conversions beyond full scale and then a steady input back in range.
   int unsigned seed = 32'd20251;
   real         steady [DC_INPUTS] = '{312.3, 743.71};
   real         overload_level [OVERLOADS] = '{1240.0, -190.0, 1100.0};
@@ -46,14 +51,19 @@ module tb_nilshape_ctrl;
 
   // Overload burst of a conversion, or -1 outside the overloads
   function automatic int overload_burst(input int index);
-    overload_burst = index < DC_END ? -1 : (index - DC_END) / OVERLOAD_SPAN;
+    overload_burst = index < ENDS_END ? -1 : (index - ENDS_END) / OVERLOAD_SPAN;
+  endfunction
+
+  // Position on an end ramp, or -1 outside them
+  function automatic int end_position(input int index);
+    end_position = index < DC_END || index >= ENDS_END ? -1 : (index - DC_END) % END_RAMP;
   endfunction
 
   function automatic real next_input(input int index);
     int burst;
     int position;
     burst = overload_burst(index);
-    position = (index - DC_END) % OVERLOAD_SPAN;
+    position = (index - ENDS_END) % OVERLOAD_SPAN;
     seed = seed * 32'd1103515245 + 32'd12345;
     case (index)
       0: next_input = 0.2;
@@ -71,6 +81,10 @@ module tb_nilshape_ctrl;
           next_input = (seed >> 8) % 105500 / 100.0 + 0.003;
         else if (index < DC_END)
           next_input = steady[(index - SPREAD) / (DC_SETTLE + DC_AVERAGED)];
+        else if (index < DC_END + END_RAMP)
+          next_input = END_RAMP_LSB * end_position(index) / (END_RAMP - 1);
+        else if (index < ENDS_END)
+          next_input = 1055.0 - END_RAMP_LSB * end_position(index) / (END_RAMP - 1);
         else if (position < overload_length[burst])
           next_input = overload_level[burst];
         else
@@ -84,6 +98,8 @@ module tb_nilshape_ctrl;
   int  dc_failures       = 0;
   int  overload_failures = 0;
   int  recovery_checked  = 0;
+  int  end_checked       = 0;
+  int  end_failures      = 0;
   real code_sum;
 
   task automatic check_code(input int index);
@@ -113,18 +129,32 @@ module tb_nilshape_ctrl;
     end
   endtask
 
-  // From the second conversion back in range the loop has restarted from
-  // rest, and the code must follow the input as closely as after a reset.
+  // The first conversion back in range is found with the loop filter held,
+  // and the loop restarts from its residue, so every code back in range must
+  // follow the input as closely as after a reset.
   task automatic check_recovery(input int index, input int position, input int burst);
     int back;
     back = position - overload_length[burst];
-    if (back < 1)
+    if (back < 0)
       return;
     recovery_checked++;
     if (code - x > RECOVERED || x - code > RECOVERED) begin
       overload_failures++;
       $display("FAIL conversion %0d, %0d after overload %.1f LSB: input %.3f LSB gave code %0d",
                index, back, overload_level[burst], x, code);
+    end
+  endtask
+
+  // From the fifth conversion of an end ramp, every code stays within 4 LSB
+  // of the ramp, as the converter's ramp rows ask.
+  task automatic check_end_ramp(input int index);
+    if (end_position(index) < END_JUDGED)
+      return;
+    end_checked++;
+    if (code - x > RECOVERED || x - code > RECOVERED) begin
+      end_failures++;
+      $display("FAIL conversion %0d, %0d on the end ramp: input %.3f LSB gave code %0d",
+               index, end_position(index) + 1, x, code);
     end
   endtask
 
@@ -151,7 +181,7 @@ module tb_nilshape_ctrl;
       x = next_input(index);
       early_errors = index % 3 == 2;
       burst = overload_burst(index);
-      position = (index - DC_END) % OVERLOAD_SPAN;
+      position = (index - ENDS_END) % OVERLOAD_SPAN;
       if (burst >= 0 && position == 0)
         overloads_before = monitor.overloads;
       @(posedge valid);
@@ -164,6 +194,7 @@ module tb_nilshape_ctrl;
         code_sum += code;
       if (index >= SPREAD && index < DC_END && dc_position == DC_SETTLE + DC_AVERAGED - 1)
         check_mean((index - SPREAD) / (DC_SETTLE + DC_AVERAGED), code_sum / DC_AVERAGED);
+      check_end_ramp(index);
 
       // The monitor counts a code at an end 1 ns after the edge too, so the
       // count is read a little later.
@@ -184,7 +215,8 @@ module tb_nilshape_ctrl;
     $display("overloads = %0d", monitor.overloads);
     $display("held_cycles = %0d", monitor.held_cycles);
     $display("recovery_checked = %0d", recovery_checked);
-    $display("failures = %0d", monitor.failures + code_failures + dc_failures + overload_failures);
+    $display("end_ramp_checked = %0d", end_checked);
+    $display("failures = %0d", monitor.failures + code_failures + dc_failures + overload_failures + end_failures);
     $display("unknown_outputs = %0d", monitor.unknowns);
     $finish;
   end

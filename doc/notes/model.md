@@ -28,7 +28,7 @@ The amplifier's large-signal curve comes from the amp_swing run. It holds the ci
 
 In the search the comparator-side nodes sit at VCM ± (k t + x2)/2. The switches that join CMPP and CMPN to the top plates and to CRES have their gates at a rail, so a node pushed a few hundred millivolts past ground or VDDA turns them on, and the charge that holds it there leaves its CINT2. The side run charges the loop filter towards its largest x2 (amplifier outputs held 0.9 V apart), then moves the top plates apart as the start move of a 1.3 V overload does, and reads each node one clock period later, where the search makes its first DAC move. The model holds each node at that level after the start move, under the final residue and after INT2, and x2 loses the excess. At tt the levels are -0.25 V and 1.47 V. A hard limit at the level reached after a whole search instead (-0.17 V) took too much charge, and the model's x2 settled at -0.43 V in an overload against -0.58 V on transistors.
 
-A SAR code of 0 or 1055 shorts the loop filter from that conversion's amplifier window to the end of the next frame, as nilshape_ctrl does (`logic_overload.md`). The model sets x1 and x2 to zero after such a conversion and after the held one, and the held conversion compares t alone, because LFRST joins the comparator side to the top plates. `overload_rule=False` leaves the rule out, to show the loop without it.
+A SAR code of 0 or 1055 shorts the loop filter from that conversion's amplifier window to the amplifier window of the next conversion whose code lies inside, as nilshape_ctrl does (`logic_overload.md`). The model sets x1 and x2 to zero after such a conversion, and the held conversion compares t alone, because LFRST joins the comparator side to the top plates. When the hold ends, the comparator side sits at the held search's residue t, and once the top plates are back at VCM it keeps x2 = (1 - k) t, so the model starts that conversion's amplifier window from x1 = 0 and that x2. `overload_rule=False` leaves the rule out, to show the loop without it.
 
 None of this acts inside the linear range. With the parameters of the same tt block runs the adc bench's ramp gave the same 20 codes as before, and so did the noiseless records of the tone (mismatch_sndr 75.85 dB before and after).
 
