@@ -67,9 +67,10 @@ check: setup all
 	python3 -m unittest discover -s tests -t . -v
 
 # CI: every configuration in signoff/ whole and the own tests, side by side, then the open items.
-# The three whole-converter runs of $(CONFIG) set the length of CI, and its other benches need
-# the five other cores to end before them (doc/notes/ci_time.md), so the other configurations
-# take two more and the own tests one for their first minute or two.
+# The four whole-converter runs of $(CONFIG) (adc at three corners, adc_low_end at tt) set the
+# length of CI, and its other benches need the four other cores to end before them
+# (doc/notes/ci_time.md), so the other configurations take two more and the own tests one for
+# their first minute or two.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG_JOBS ?= 8
 SIDE_JOBS ?= 2

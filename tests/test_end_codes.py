@@ -2,7 +2,7 @@ import pathlib
 import tempfile
 import unittest
 
-from tools import end_codes, figures
+from tools import end_codes
 
 
 def log_text(ramp_error=1.2, model_rms=0.6):
@@ -37,8 +37,9 @@ class EndCodes(unittest.TestCase):
         cells, _, misses = end_codes.run_cells(self.path, "", end_codes.LIMITS)
         self.assertTrue(misses and all(cell.startswith("FAIL") for cell in cells))
         self.path.write_text("\n".join(log_text().splitlines()[1:]))
-        with self.assertRaises(figures.FigureError):
-            end_codes.read_conversions(self.path)
+        cells, conversions, misses = end_codes.run_cells(self.path, "", end_codes.LIMITS)
+        self.assertTrue(misses and all(cell.startswith("FAIL") for cell in cells))
+        self.assertEqual(conversions, [])
 
     def test_cases_cover_both_ends(self):
         benches = {bench: corners for bench, corners, _ in end_codes.CASES}

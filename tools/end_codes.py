@@ -1,13 +1,13 @@
 """The adc bench's ramp from either end code, written to doc/end_codes.md."""
 
-import sys
 import pathlib
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools import figures  # noqa: E402
-from tools.large_inputs import COLUMNS, RAMP_LIMIT, read_conversions, run_cells  # noqa: E402
+from tools.large_inputs import COLUMNS, RAMP_LIMIT, run_cells, write_record  # noqa: E402
 
 # bench, corners, words
 CASES = [("adc_low_end", ["ss_cold", "ff_hot"], "rising from code 0"),
@@ -36,7 +36,7 @@ def main():
             columns.append(cells)
             failures += [f"{words} at {corner}: {miss}" for miss in misses]
             if conversions:
-                code_tables.append((words, corner, conversions))
+                code_tables.append((f"Codes {words} at {corner}", conversions))
 
     rows = [[label] + [column[index] for column in columns] for index, (_, label, _) in enumerate(COLUMNS)]
     lines = [
@@ -59,18 +59,7 @@ def main():
         *figures.table(header, rows),
         "",
     ]
-    for words, corner, conversions in code_tables:
-        lines += [f"Codes {words} at {corner} (transistors, model free-running, model one step, ramp):", ""]
-        lines += ["| Conversion | Code | Model | One step | Ramp |", "|---|---|---|---|---|"]
-        lines += [f"| {number} | {code} | {model} | {step} | {ramp:.2f} |"
-                  for number, (code, model, step, ramp) in enumerate(conversions, start=1)]
-        lines.append("")
-    if failures:
-        lines += ["Not met or not shown:", ""] + [f"- {failure}" for failure in failures] + [""]
-    DOC.write_text("\n".join(lines))
-    print(f"end_codes: wrote {DOC.relative_to(ROOT)}")
-    if failures:
-        sys.exit("end_codes: " + "; ".join(failures))
+    write_record(DOC, "end_codes", lines, code_tables, failures)
 
 
 if __name__ == "__main__":

@@ -108,18 +108,28 @@ def main():
         *["| " + " | ".join(row) + " |" for row in rows],
         "",
     ]
-    for bench, corner, conversions in code_tables:
-        lines += [f"Codes of {bench} at {corner} (transistors, model free-running, model one step, ramp):", ""]
+    tables = [(f"Codes of {bench} at {corner}", conversions) for bench, corner, conversions in code_tables]
+    write_record(DOC, "large_inputs", lines, tables, failures)
+
+
+def write_record(doc, tool, lines, code_tables, failures):
+    """Writes lines, each run's codes and what was missed to doc, and fails on a miss.
+
+    code_tables holds (title, conversions) for each run that printed its conversions.
+    """
+    lines = list(lines)
+    for title, conversions in code_tables:
+        lines += [f"{title} (transistors, model free-running, model one step, ramp):", ""]
         lines += ["| Conversion | Code | Model | One step | Ramp |", "|---|---|---|---|---|"]
         lines += [f"| {number} | {code} | {model} | {step} | {ramp:.2f} |"
                   for number, (code, model, step, ramp) in enumerate(conversions, start=1)]
         lines.append("")
     if failures:
         lines += ["Not met or not shown:", ""] + [f"- {failure}" for failure in failures] + [""]
-    DOC.write_text("\n".join(lines))
-    print(f"large_inputs: wrote {DOC.relative_to(ROOT)}")
+    doc.write_text("\n".join(lines))
+    print(f"{tool}: wrote {doc.relative_to(ROOT)}")
     if failures:
-        sys.exit("large_inputs: " + "; ".join(failures))
+        sys.exit(f"{tool}: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

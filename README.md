@@ -30,6 +30,8 @@ commit 8409573, since amp_core has not changed.
 | Figure | Bench | tt | ss_cold | ff_hot | Limit or design target |
 |---|---|---|---|---|---|
 | Ramp error, conversions 5 to 20 (LSB) | adc | 1.26 | 0.84 | 1.16 | at most 4 |
+| The same ramp rising from code 0 (LSB) | adc_low_end | 1.45 | 0.76 | 0.87 | at most 4 (project's row at tt) |
+| The same ramp falling from code 1055 (LSB) | adc_high_end | 1.19 | 1.13 | 1.13 | at most 4 |
 | Mean code error on the same ramp (LSB) | adc | -0.004 | -0.004 | -0.067 | |
 | Model against transistor codes, free-running (LSB rms) | adc | 0.95 | 1.16 (open) | 0.00 | at most 1 |
 | Model against transistor codes, one step (LSB rms) | adc | 0.39 | 0.45 | 0.00 | |
@@ -59,6 +61,13 @@ from `signoff run signoff/comparator.toml` and `signoff sim signoff/nilshape.tom
 dac_settle` on commit ebe4b54 (`doc/notes/comparator_layout.md`). The drawn comparator is 538 um2,
 and `signoff/comparator.toml` passes DRC, LVS, extraction, its offset row and its planted fault.
 
+The ramps from the end codes come from `make end_codes` on commit e0ff757 (`doc/end_codes.md`),
+except the rising one at tt, which is the row ramp_error_low_end and comes from `signoff sim
+signoff/nilshape.toml adc_low_end --corner tt` on the tree committed as e0ff757. Code 0 and code
+1055 each cover the last LSB inside full scale, and like an overload they hold the loop filter
+until the next conversion whose code lies inside, so the first codes of these ramps alternate
+between the end code and its neighbour before the loop runs on.
+
 At tt the 20 codes of the ramp (`adc`) are 524, 523, 525, 524, 526, 525, 526, 527, 527, 526, 528,
 529, 528, 529, 529, 530, 530, 531, 531 and 531, against a ramp that rises from 523.47 to 531.47. The
 codes dither around the ramp as the loop shapes the quantization error. The model, run free from
@@ -87,12 +96,16 @@ cycles in 2^14 points, Hann window).
 | SNDR without mismatch less SNDR with it, worst draw (dB) | 12.0 | 11.8 | 9.4 | at most 1 (stretch) |
 | Amplifier windows beyond its linear range (%) | 0 | 0 | 0.047 | at most 1 (project's row) |
 | Ramp from rest, comparator offset at ±9.45 mV, worst code from conversion 5 (LSB) | 3.18 | 3.68 | 2.82 | at most 4 (project's row) |
-| Overload recovery, comparator offset at ±9.45 mV (LSB) | 2.61 | 2.61 | 2.82 | at most 4 (project's row) |
+| Overload recovery, comparator offset at ±9.45 mV (LSB) | 2.82 | 2.18 | 2.39 | at most 4 (project's row) |
 | Static error after a best-fit line (LSB) | 0.0009 | 0.0018 | 0.0214 | at most 0.012 (project's row, open) |
 | Comparator noise, estimate from .noise over the integration phase (uV rms) | 431 | 259 | 648 | |
 | Amplifier noise over its window, estimate from .noise (uV rms) | 72 | 70 | 75 | |
 | Gain, from the gain run | 17.84 | 14.90 | 19.22 | |
 | k and Cp (fF), from the divider run | 0.900, 16.6 | 0.907, 16.8 | 0.890, 16.8 | |
+
+The overload recovery row follows the hold of commit e0ff757, and its figures come from the
+model's recovery run on the parameters of the block runs of `make overload` on that commit, which
+give the ramp from rest the same figures as above.
 
 The comparator is a StrongARM with a PMOS input pair of 4 / 1 um in two fingers, chosen for its
 offset (`doc/notes/comparator_offset_sizing.md`): 3.5 sigma of its spread must stay inside the
@@ -110,34 +123,36 @@ after three attempts (`doc/notes/static_inputs.md`).
 
 ### Logic and power
 
-The logic passes its own bench: 300 conversions checked against the frame with no failure,
-including 20 overload conversions and 41 checked recoveries, and no unknown output after reset
-asserted in each of 65 points of the frame (`logic`). The stock OpenROAD flow routes
-`nilshape_ctrl` (232 cells, 4,414 um2, 50 flip-flops, 43 of them behind six sg13g2_lgcp_1 clock
-gates) with no violation, and leaves 0.191 ns of setup slack and 0.123 ns of hold slack, the worse
-of its slow and fast corners with a 5% derate (`logic_flow`). With the switching activity that
-the logic bench records on the routed netlist over 64 conversions of a -1 dBFS tone, the flow puts
-the logic at 47.0 uW at its slow corner (1.08 V, 125 C) and 73.1 uW at its fast corner (1.32 V,
--40 C), against the project's row of at most 50 uW at the slow corner; at the flow's default
-activity it reads 37.0 and 56.6 uW. The ungated logic of the first release read 99 uW at the slow
-corner.
+The logic passes its own bench: 340 conversions checked against the frame with no failure,
+including 24 codes at 0 or 1055, 44 checked recoveries after overloads and 32 checked codes of the
+8 LSB ramps from either end code, and no unknown output after reset asserted in each of 65 points
+of the frame (`logic`). The stock OpenROAD flow routes `nilshape_ctrl` (213 cells, 4,180 um2, 49
+flip-flops, 42 of them behind six sg13g2_lgcp_1 clock gates) with no violation, and leaves
+0.177 ns of setup slack and 0.097 ns of hold slack, the worse of its slow and fast corners with a
+5% derate (`logic_flow`). With the switching activity that the logic bench records on the routed
+netlist over 64 conversions of a -1 dBFS tone, the flow puts the logic at 44.1 uW at its slow
+corner (1.08 V, 125 C) and 68.5 uW at its fast corner (1.32 V, -40 C), against the project's row
+of at most 50 uW at the slow corner; at the flow's default activity it reads 36.8 and 56.2 uW.
+The ungated logic of the first release read 99 uW at the slow corner. These figures come from
+`signoff sim signoff/nilshape.toml logic logic_flow --corner tt` on the tree committed as e0ff757.
 
 | Power (uW) | Figure | Source and run |
 |---|---|---|
 | Analog, VDDA, VREF and VCM, at tt | 17.2 | E, `adc` in CI |
-| Logic, nilshape_ctrl with the frame's activity, slow Liberty corner | 47.0 | flow, `logic_flow` in CI |
-| Total, the two added | 64.2 | |
-| Logic, fast Liberty corner | 73.1 | flow, `logic_flow` in CI |
+| Logic, nilshape_ctrl with the frame's activity, slow Liberty corner | 44.1 | flow, `logic_flow` |
+| Total, the two added | 61.3 | |
+| Logic, fast Liberty corner | 68.5 | flow, `logic_flow` |
 
 The two figures of the total come from different corners, since the flow analyses power at its own
-Liberty corners only. The logic takes almost three times the analog power; about half of it is the
+Liberty corners only. The logic takes about two and a half times the analog power; about half of it is the
 clock of the seven registers that must see every edge and its tree (`doc/notes/logic_clock_gates.md`).
 
 ### Overload, large inputs and records
 
 | Record | Run | Figures |
 |---|---|---|
-| Overload recovery | `make overload`, `doc/overload_recovery.md` (E, commit dbf3677) | Largest code error from the fifth conversion after +1.3 V for nine conversions: 1.00 and 1.05 LSB at tt and ff_hot, and 1.00 LSB after -1.3 V at tt, against 4; the run at ss_cold stopped on a time step too small (open) |
+| Overload recovery | `make overload`, `doc/overload_recovery.md` (E, commit e0ff757) | Largest code error from the fifth conversion after +1.3 V for nine conversions: 1.53, 1.16 and 0.89 LSB at tt, ss_cold and ff_hot with a return near zero, 1.20, 1.80 and 0.88 LSB with a return to +0.9 V, and 1.53 LSB after -1.3 V at tt, against 4 |
+| Ramps from the end codes | `make end_codes`, `doc/end_codes.md` (E, commit e0ff757) | 8 LSB ramp rising from code 0 at ss_cold and ff_hot: 0.76 and 0.87 LSB; falling from code 1055 at tt, ss_cold and ff_hot: 1.19, 1.13 and 1.13 LSB, against 4 |
 | Large inputs | `make large_inputs`, `doc/large_inputs.md` (E, NMOS comparator) | 8 LSB ramp at -450 and +450 LSB at tt and ff_hot: mean code error -0.01 to -0.07 LSB, ramp error 1.16 to 1.48 LSB, model one step 0.00 to 0.22 LSB rms, model free-running 0.00 to 0.59 LSB rms but 1.09 at +450 LSB at tt, which misses 1 LSB; not rerun with the PMOS comparator |
 | Static inputs | `make static_inputs`, `model/static_error.csv` (E, NMOS comparator) | Largest static error with the loop running 0.002, 0.004 and 0.041 LSB; gain error -0.0002, +0.0008 and -0.0041%; not rerun with the PMOS comparator |
 | 25 kHz sine | `make sine`, `doc/sine.md` (E, NMOS comparator) | 40 conversions of a -1 dBFS sine at tt: model one step 0.24 LSB rms with the track lag, free-running 0.85; not rerun with the PMOS comparator |
@@ -204,7 +219,8 @@ Longer runs stay out of CI and record their results in `doc/`:
 | `make adc_offset` | The whole converter at tt with three mismatch samples | `doc/adc_offset.md` |
 | `make static_inputs` | 18 static inputs to ±0.891 V with the loop running, at every corner | `model/static_error.csv`, read by the model |
 | `make large_inputs` | The adc bench's ramp moved to -450 and +450 LSB, at tt and ff_hot | `doc/large_inputs.md` |
-| `make overload` | +1.3 V for nine conversions and then the ramp, at every corner, and -1.3 V at tt | `doc/overload_recovery.md` |
+| `make overload` | +1.3 V for nine conversions and then the ramp from 4 LSB below zero or from +0.9 V, at every corner, and -1.3 V at tt | `doc/overload_recovery.md` |
+| `make end_codes` | The adc bench's ramp rising from code 0 at ss_cold and ff_hot, and falling from code 1055 at every corner | `doc/end_codes.md` |
 | `make sine` | A -1 dBFS 25 kHz sine over 40 conversions at tt | `doc/sine.md` |
 | `make power_up_order` | The whole converter from a cold start in the datasheet's order, at every corner | `doc/power_up_order.md` |
 | `make plots` | The datasheet's curves and the pictures of the drawn amp_core and comparator, from a `signoff run` | `doc/*.png` |
@@ -233,9 +249,11 @@ one clock short in the logic (caught by logic_failures).
 The conversion frame is 32 cycles of the 32 MHz bench clock. The input is tracked in cycles 0 to
 11 and sampled at the rising edge of cycle 12, the SAR takes cycles 13 to 23, the amplifier is
 enabled in cycles 24 and 25, INT1 follows in cycle 27 and INT2 in cycles 6 to 8 of the next frame.
-RESRST shorts CRES and the amplifier's outputs from cycle 10 to 23. Under reset, and for a frame
-after a conversion whose SAR code is 0 or 1055, the loop filter is held shorted and the amplifier
-runs into its shorted outputs.
+RESRST shorts CRES and the amplifier's outputs from cycle 10 to 23. Under reset the loop filter is
+held shorted and the amplifier runs into its shorted outputs. A SAR code of 0 or 1055, from an
+input beyond full scale or within its last LSB, does the same from cycle 24 to cycle 24 of the
+next conversion whose code lies inside. That conversion is found as by a plain SAR, and the loop
+runs on from its residue.
 The output code is the sum of the weights 512, 256, 128, 64, 32, 32, 16, 8, 4, 2 and 1 whose
 decision was 1, with 527.5 at zero input and 1 LSB = 2 VREF/1056 = 1.894 mV differential.
 

@@ -62,17 +62,24 @@ samples at tt stay within 3.0 LSB of the input from the fifth code (`make adc_of
 ## Overload
 
 An input beyond full scale drives the SAR code to 0 or 1055 with a residue larger than the
-redundancy. When that happens the logic holds the loop filter as reset does, from cycle 24 of that
-conversion to the end of the next frame, and for as long as the codes stay at an end. CODE keeps
-reporting each conversion. Once the input is back in range, the conversion after the hold starts
-the loop from rest, and as after reset the first four codes after the input returns should be
-discarded.
+redundancy. An input within the last LSB of full scale also gives code 0 or 1055. Either end code
+makes the logic hold the loop filter as reset does, from cycle 24 of that conversion to cycle 24
+of the next conversion whose code lies inside. That conversion is found with the loop filter
+shorted, as by a plain SAR, and the loop runs on from its residue. CODE keeps reporting each
+conversion. As after reset, the first four codes after the input returns should be discarded.
+Near either end of full scale the loop reaches an end code now and then, and each time the next
+conversion is a plain SAR one. The 8 LSB ramps rising from code 0 and falling from code 1055 stay
+within 1.45 LSB of the input from the fifth conversion at every corner (`make end_codes`,
+`doc/end_codes.md`).
+
+After +1.3 V for nine conversions, every code from the fifth after the input returns stays within
+1.80 LSB of the input at every corner, whether the input returns near zero or to +0.9 V, 52 LSB
+inside full scale (`make overload`, `doc/overload_recovery.md`, on commit e0ff757).
 
 In an overload the comparator-side nodes swing beyond the supplies. At +1.3 V for nine conversions
-they reach -0.218 to 1.164 V at tt and -0.165 to 1.140 V at ff_hot, so the comparator's input gates
-stay below VDDA (`make overload` on commit dbf3677). The run at ss_cold stopped on a time step too
-small with the deck's present tolerances. With the looser tolerances of the record on commit 85864fb
-the gates rose 123 mV above VDDA for 29 ns at ss_cold, and the recovery there was 1.84 LSB.
+they reach -0.218 to 1.164 V at tt, -0.151 to 1.203 V at ss_cold and -0.165 to 1.140 V at ff_hot.
+The comparator's input gates stay below VDDA at tt and ff_hot and rise 123 mV above it for 29 ns
+at ss_cold.
 
 ## Operating conditions
 
@@ -139,8 +146,11 @@ offsets and gain errors are untrimmed.
 | Static error of the front end | largest over ±0.891 V, loop running | 0.002 | 0.004 | 0.041 | LSB | E | static_inputs |
 | Static error after a best-fit line | as above; the project's row asks at most 0.012 | 0.0009 | 0.0018 | 0.0214 (open) | LSB | E | static_inputs |
 | Gain error | slope of the static error over ±0.891 V | -0.0002 | +0.0008 | -0.0041 | % | E | static_inputs |
-| Overload recovery | largest code error from the fifth conversion after +1.3 V for nine conversions | 1.00 | (open) | 1.05 | LSB | E | overload |
-| Overload recovery, -1.3 V | as above | 1.00 | | | LSB | E | overload |
+| Ramp error from code 0 | 8 LSB ramp rising from code 0 (-0.99905 V), conversions 5 to 20 | 1.45 | 0.76 | 0.87 | LSB | E | adc_low_end, end_codes |
+| Ramp error from code 1055 | 8 LSB ramp falling from code 1055 (+0.99905 V), conversions 5 to 20 | 1.19 | 1.13 | 1.13 | LSB | E | end_codes |
+| Overload recovery | largest code error from the fifth conversion after +1.3 V for nine conversions, then the ramp from 4 LSB below zero | 1.53 | 1.16 | 0.89 | LSB | E | overload |
+| Overload recovery, -1.3 V | as above | 1.53 | | | LSB | E | overload |
+| Overload recovery near full scale | +1.3 V for nine conversions, then the ramp from +0.9 V | 1.20 | 1.80 | 0.88 | LSB | E | overload |
 | Mean code error at large inputs | 8 LSB ramp at -450 and at +450 LSB | -0.01, -0.07 | | -0.01, -0.06 | LSB | E | large_inputs |
 | Model against transistor codes | 20-conversion ramp from reset, free-running | 0.95 | 1.16 (open) | 0.00 | LSB rms | E and M | adc |
 | Model against transistor codes, one step | from the run's own loop-filter states at each conversion | 0.39 | 0.45 | 0.00 | LSB rms | E and M | adc |
@@ -148,9 +158,9 @@ offsets and gain errors are untrimmed.
 | **Power** | | | | | | | |
 | Analog power | VDDA, VREF and VCM, converting | 18.9 | 18.6 | 20.3 | uW | E | adc |
 | Logic power, in simulation | VDDD: boundary buffers of the bench | 0.87 | 0.66 | 1.95 | uW | E | adc |
-| Logic power, synthesised nilshape_ctrl | stock flow with the activity of the routed netlist over 64 conversions of a -1 dBFS tone, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners; the project's row asks at most 50 at the slow corner | 47.0 (slow) | | 73.1 (fast) | uW | flow | logic_flow |
-| Logic power, at the flow's default activity | as above | 37.0 (slow) | | 56.6 (fast) | uW | flow | logic_flow |
-| Total power | analog at tt and synthesised logic at the slow corner, added | 65.9 | | | uW | E and flow | adc, logic_flow |
+| Logic power, synthesised nilshape_ctrl | stock flow with the activity of the routed netlist over 64 conversions of a -1 dBFS tone, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners; the project's row asks at most 50 at the slow corner | 44.1 (slow) | | 68.5 (fast) | uW | flow | logic_flow |
+| Logic power, at the flow's default activity | as above | 36.8 (slow) | | 56.2 (fast) | uW | flow | logic_flow |
+| Total power | analog at tt and synthesised logic at the slow corner, added | 63.0 | | | uW | E and flow | adc, logic_flow |
 | VDDA current under reset | bias and leakage, before the references rise | 1.22 | 0.81 | 2.49 | uA | E | power_up_order |
 | Bias start-up | from VDDA at 10%, worse of 2 us and 10 ms ramps | 4.38 | 5.7 | 2.0 | us | E | bias_startup |
 | **Residue amplifier** | | | | | | | |
@@ -174,18 +184,19 @@ offsets and gain errors are untrimmed.
 | a1, a2 | coefficient run | 0.267, 0.144 | 0.267, 0.144 | 0.268, 0.143 | | X | model |
 | k, comparator-side Cp | divider run | 0.900, 16.6 fF | 0.907, 16.8 fF | 0.890, 16.8 fF | | X | model |
 | **Logic** | | | | | | | |
-| Cells after synthesis | ihp-sg13g2, 50 flip-flops and 6 clock gates | 232 | | | | flow | logic_flow |
-| Setup slack | worse of the slow and fast Liberty corners, 5% derate | 0.191 | | | ns | flow | logic_flow |
-| Hold slack | worse of the slow and fast Liberty corners, 5% derate | 0.123 | | | ns | flow | logic_flow |
+| Cells after synthesis | ihp-sg13g2, 49 flip-flops and 6 clock gates | 213 | | | | flow | logic_flow |
+| Setup slack | worse of the slow and fast Liberty corners, 5% derate | 0.177 | | | ns | flow | logic_flow |
+| Hold slack | worse of the slow and fast Liberty corners, 5% derate | 0.097 | | | ns | flow | logic_flow |
 | Routing violations | | 0 | | | | flow | logic_flow |
-| Conversions checked | self-checking bench in Icarus, overload sequences of both signs among them | 300, no failure | | | | RTL | logic |
+| Conversions checked | self-checking bench in Icarus, overload sequences of both signs and the 8 LSB ramps from either end code among them | 340, no failure | | | | RTL | logic |
 | Outputs unknown after reset | reset at 65 points of the frame | 0 | | | | RTL | logic |
 
 The runs:
 
 | Run | Command | Record |
 |---|---|---|
-| adc, model, amp_gain, amp_cm_loop, bias_startup, logic, logic_flow | `signoff run signoff/nilshape.toml` in `.ci/run` on a clean clone | build/signoff/nilshape/spec/table.md and each run's log |
+| adc, model, amp_gain, amp_cm_loop, bias_startup | `signoff run signoff/nilshape.toml` in `.ci/run` on a clean clone | build/signoff/nilshape/spec/table.md and each run's log |
+| logic, logic_flow | `signoff sim signoff/nilshape.toml logic` and the same for `logic_flow`, at tt, on the tree committed as e0ff757 | each run's log |
 | amp_gain samples at ss_cold and ff_hot | `signoff sim signoff/nilshape.toml amp_gain --corner tt,ss_cold,ff_hot --out build/runs/amp` (20 samples at each) | its run logs |
 | comparator, dac_settle | `signoff sim signoff/nilshape.toml comparator dac_settle --corner tt,ss_cold,ff_hot` | each run's log |
 | comparator, extracted | `signoff sim signoff/nilshape.toml comparator --corner tt,ss_cold,ff_hot` on commit ebe4b54, the comparator extracted | each run's log, `doc/notes/comparator_layout.md` |
@@ -196,7 +207,9 @@ The runs:
 | comparator_offset | `signoff sim signoff/nilshape.toml comparator_offset --corner tt,ss_cold,ff_hot` on commit ebe4b54, 30 samples a corner | each run's log |
 | bias_startup | at tt: `signoff sim signoff/nilshape.toml bias_startup --corner tt` on commit 5a86ae4; ss_cold and ff_hot: the CI run of commit 8409573 | each run's log |
 | adc_offset | `make adc_offset` | `doc/adc_offset.md` |
-| overload | `make overload` | `doc/overload_recovery.md`, `doc/notes/overload.md` |
+| overload | `make overload` on commit e0ff757 | `doc/overload_recovery.md`, `doc/notes/overload.md`, `doc/notes/overload_hold_release.md` |
+| end_codes | `make end_codes` on commit e0ff757 | `doc/end_codes.md` |
+| adc_low_end | at tt: `signoff sim signoff/nilshape.toml adc_low_end --corner tt` on the tree committed as e0ff757, and in CI | its run log |
 | large_inputs | `make large_inputs` | `doc/large_inputs.md` |
 | crossed corners | `make crossed` | `doc/crossed_corners.md` |
 | model, track lag | `signoff sim signoff/nilshape.toml model --corner tt,ss_cold,ff_hot --out build/runs/model_final` on commit 1d54863 | its run logs and frequency_sweep.csv, `doc/notes/track_phase.md` |
