@@ -144,8 +144,9 @@ The ungated logic of the first release read 99 uW at the slow corner. These figu
 | Logic, fast Liberty corner | 68.5 | flow, `logic_flow` |
 
 The two figures of the total come from different corners, since the flow analyses power at its own
-Liberty corners only. The logic takes about two and a half times the analog power; about half of it is the
-clock of the seven registers that must see every edge and its tree (`doc/notes/logic_clock_gates.md`).
+Liberty corners only. The logic takes about two and a half times the analog power; about half of it
+is the clock of the seven registers that must see every edge and its tree
+(`doc/notes/logic_clock_gates.md`).
 
 ### Overload, large inputs and records
 
@@ -162,24 +163,27 @@ clock of the seven registers that must see every edge and its tree (`doc/notes/l
 
 ### Time
 
-CI (`.ci/run`) took 37 minutes (2,201 s) on a clean clone of commit f3632c0 with an empty HOME, on
-this 8-core machine with three `make overload` transients still running beside it for its first 7
-minutes. `amp_core` and `comparator` ended SIGNOFF PASS, `nilshape` SIGNOFF OPEN with only the rows
-of `signoff/pending` open, and every planted fault was caught (3 of 3 in `nilshape`, 1 of 1 in each
-other configuration). The rows of `nilshape` took 1,886 s, of which the three `adc` runs took 1,611,
-1,535 and 1,735 CPU seconds at tt, ss_cold and ff_hot, and its faults stage 299 s. CI ended 300 s
-after the longest `adc` run (ff_hot) ended. The last CI run of the honest-figures release had taken 53 minutes, and the first with the
-PMOS comparator drawn 34 minutes (2,054 s, commit a103507). One whole-converter run is the floor:
-each `adc` corner took 1,560 to 1,870 CPU seconds beside the other benches, including the model's
-block runs beside its transient, and the faults stage follows the rows. What was done to come
+CI (`.ci/run`) took 15 minutes (900 s) on a clean clone of commit dee0216 with an empty HOME, on
+this 8-core machine with nothing else running. `amp_core` and `comparator` ended SIGNOFF PASS,
+`nilshape` SIGNOFF OPEN with only the rows of `signoff/pending` open, and every planted fault was
+caught (3 of 3 in `nilshape`, 1 of 1 in each other configuration). The rows of `nilshape` took
+768 s and its faults stage 123 s. The four whole-converter runs (`adc` at tt, ss_cold and ff_hot,
+and `adc_low_end` at tt) took 711, 668, 733 and 715 CPU seconds with 56,636, 52,155, 60,247 and
+57,675 accepted time points. The `adc` runs took the same time points in the CI run of commit
+f3632c0, which took 37 minutes (2,201 s) with 1,535 to 1,735 CPU seconds an `adc` run while three
+`make overload` transients ran beside it for its first 7 minutes, and the first CI run with the
+PMOS comparator drawn took 34 minutes (2,054 s, commit a103507). The deck's cost is therefore
+unchanged, and CI time follows the machine's speed and load by a factor of about two. One
+whole-converter run is the floor, and the faults stage follows the rows. What was done to come
 near the floor, with the time points and CPU seconds of each step, is in `doc/notes/ci_time.md`:
 the model's block runs cost 66 CPU s at tt where they cost 155, the adc transient 1,179 CPU s where
 it cost 1,955 (merged parallel fingers of amp_core and the clock into the logic as events), and
 `bias_startup` runs as two transients with 5,706 time points where one took over 50,000. The adc
 bench sets a reltol of 1e-3, trapezoidal integration and a 2 ns step limit for itself, and allows
-108 minutes. ci_time stays in `signoff/pending` while CI is longer than 30 minutes.
+108 minutes. ci_time stays in `signoff/pending` until CI has kept within 30 minutes on a loaded
+machine as well.
 
-A second converter mode at three corners (adc_mes) would put six whole-converter transients on the
+A second converter mode at three corners (adc_mes) would put seven whole-converter transients on the
 eight cores at once; each then runs slower, and CI would be set by them and the faults stage that
 follows.
 

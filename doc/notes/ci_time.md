@@ -243,3 +243,11 @@ bench now runs the fast ramp for 50 us at 0.2 us and the slow ramp for its 10 ms
 to 4.45 us over the 20 samples (`signoff sim signoff/nilshape.toml bias_startup --corner tt` on
 commit 5a86ae4). The slow ramp's start-up counts from the supply reaching its final value, and at tt
 the bias has settled before then, so its figure is 0 in both decks.
+
+## With the end-code row
+
+The row ramp_error_low_end adds a fourth whole-converter run to CI (`adc_low_end` at tt, 57,675
+accepted time points). On a quiet machine the CI run of commit dee0216 took 15 minutes (900 s):
+the four whole-converter runs took 668 to 733 CPU seconds, with the `adc` runs at exactly the time
+points of the CI run of f3632c0 (52,155 to 60,247), which took 1,535 to 1,735 CPU seconds each and
+37 minutes in all on a loaded machine. The deck did not get cheaper; the machine was faster.

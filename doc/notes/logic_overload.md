@@ -25,7 +25,7 @@ The logic bench (tb_nilshape_ctrl with nilshape_frame_monitor) checks the rule i
 
 The frame monitor keeps its own copy of the rule, computed from D rather than from UP, and checks LFRST, RESRST, AMPEN, INT1 and INT2 after every clock edge of every conversion. Any code at an end in the other parts of the bench (both ends at the start, the random levels) is checked the same way.
 
-Three overload bursts follow the steady inputs, each 20 conversions long.
+Three overload bursts follow the steady inputs and the end ramps, each 20 conversions long.
 
 | Burst | Input beyond full scale | Conversions beyond | Input back in range |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Overload recovery
 
-An input beyond full scale ends every search at code 0 or 1055 and leaves a residue far larger than the 16 LSB of redundancy. The logic now holds the loop filter for a frame after such a code (`logic_overload.md`), and `make overload` checks on transistors whether the converter then recovers like a reset, with every code within 4 LSB of the input from the fifth conversion after the input returns. The record is `doc/overload_recovery.md`. The first form of the rule missed that limit at +1.3 V at ff_hot and at -1.3 V at tt. This note keeps what the runs showed and the change that mended it: the amplifier now runs through the hold into its shorted outputs.
+An input beyond full scale ends every search at code 0 or 1055 and leaves a residue far larger than the 16 LSB of redundancy. The logic holds the loop filter after such a code (`logic_overload.md`), and `make overload` checks on transistors whether the converter then recovers like a reset, with every code within 4 LSB of the input from the fifth conversion after the input returns. The record is `doc/overload_recovery.md`. The first form of the rule missed that limit at +1.3 V at ff_hot and at -1.3 V at tt. This note keeps what the runs showed and the change that mended it: the amplifier now runs through the hold into its shorted outputs.
 
 ## Without the rule
 

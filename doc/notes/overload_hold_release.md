@@ -9,11 +9,13 @@ hold. The 8 LSB ramp of the adc bench, moved to rise from code 0 (-0.99905 V dif
 Falling from code 1055 at ss_cold it read 1055, 1054, 1055, 1054, 1055, 1053, ... with the same
 7.554 LSB. After +1.3 V for nine conversions and a return to a ramp from +0.9 V at tt, the codes
 were up to 22.4 LSB off from the fifth conversion after the return (`signoff sim` of adc_low_end,
-adc_high_end and overload_full_scale on commit c1b8a88, amp_core and the comparator extracted).
+adc_high_end and overload_full_scale on the tree committed as c1b8a88, amp_core and the comparator
+extracted).
 
-None of the benches before had an input near an end code that was not also beyond full scale for
-several conversions and then far from the ends. The logic bench's converter and the model had no
-comparator-side attenuation in the hold, so they could not show it.
+No transistor bench had an input near an end code except during an overload, and the overload
+runs returned near zero, where the held frame leaves almost nothing on the top plates. The logic
+bench's converter and the model set the loop filter to zero when the hold ended and had no term
+for the charge left on the comparator side, so they could not show it.
 
 ## Cause
 
