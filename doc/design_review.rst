@@ -564,8 +564,8 @@ comparator extracted.
        tried and not kept.
      - noise_shaping and model_agreement rows at every corner in CI.
    * - J5
-     - Releasing the hold at cycle 0 left (1 - k) of the sampled input on CINT2, so ramps from
-       code 0 or 1055 stuck at the end every second code (7.55 LSB).
+     - Releasing the hold at cycle 0 left (1 - k) of the sampled input on CINT2, so ramps from an
+       end code stuck there every second code.
      - serious
      - Release at the next in-range amplifier window.
      - ramp_error_low_end, make end_codes, make overload.
