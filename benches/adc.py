@@ -240,8 +240,8 @@ def main():
         cells = netlist.corner_netlist(env, folder)
     except netlist.NetlistError as error:
         sys.exit(f"adc: {error}")
-    time, waves, cpu, params = transient_beside_model(folder, "adc", deck(env, vvp, stop, folder, args.offset, cells, args.falling),
-                                                      PROBES, stop, args.static_corner)
+    text = deck(env, vvp, stop, folder, args.offset, cells, args.falling)
+    time, waves, cpu, params = transient_beside_model(folder, "adc", text, PROBES, stop, args.static_corner)
     try:
         cost = transient_cost((folder / "ngspice.log").read_text())
     except measure.MeasureError as error:

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import tempfile
 import unittest
 
@@ -58,6 +59,15 @@ class Deck(unittest.TestCase):
         values = differential(edges)
         np.testing.assert_allclose(values[:9], 1.3)
         np.testing.assert_allclose((values[9:] - 0.9) / LSB, 8 * np.arange(15) / 19, atol=1e-9)
+
+
+class FullScaleCase(unittest.TestCase):
+    def test_record_names_the_level_the_bench_runs(self):
+        config = (pathlib.Path(__file__).resolve().parent.parent / "tools" / "overload.toml").read_text()
+        command = re.search(r'name = "overload_full_scale"\ncommand = "([^"]*)"', config).group(1)
+        self.assertIn(f"--back={generator.FULL_SCALE_BACK}", command.split())
+        # +0.9 V is ideal code 1002.7, 52.3 LSB below code 1055
+        self.assertAlmostEqual(generator.FULL_SCALE_MARGIN, 52.3, delta=0.05)
 
 
 class Recovery(unittest.TestCase):

@@ -9,14 +9,16 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.overload import (CONVERSIONS, FIRST_JUDGED, OVERLOAD, OVERLOAD_CONVERSIONS,  # noqa: E402
-                              RECOVERY_LIMIT)
+                              RECOVERY_LIMIT, UNITS)
 from tools import figures  # noqa: E402
 
 POSITIVE = "overload"
 NEGATIVE = "overload_negative"
 FULL_SCALE = "overload_full_scale"
-# the ramp that follows the overload of overload_full_scale starts here (V)
+# the ramp that follows the overload of overload_full_scale starts here (V), as its --back gives it
 FULL_SCALE_BACK = 0.9
+# that level's distance below the top code, in LSB of the 1.0 V bench reference
+FULL_SCALE_MARGIN = UNITS - 1 - (UNITS / 2 - 0.5 + FULL_SCALE_BACK * UNITS / 2.0)
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CASES = [*[(POSITIVE, corner, f"+{OVERLOAD}") for corner in CORNERS], (NEGATIVE, "tt", f"-{OVERLOAD}"),
          *[(FULL_SCALE, corner, f"+{OVERLOAD} then +{FULL_SCALE_BACK}") for corner in CORNERS]]
@@ -174,7 +176,8 @@ def main():
         f"{OVERLOAD} V differential of either sign for {OVERLOAD_CONVERSIONS} conversions, and then the 8 LSB "
         "ramp of the adc bench from 4 LSB below zero, at the same slope, for "
         f"{CONVERSIONS - OVERLOAD_CONVERSIONS} conversions. In the cases marked +{FULL_SCALE_BACK} the ramp "
-        f"starts at +{FULL_SCALE_BACK} V instead, 52 LSB inside full scale. Every code is judged from conversion "
+        f"starts at +{FULL_SCALE_BACK} V instead, {FULL_SCALE_MARGIN:.0f} LSB inside full scale. Every code is judged "
+        "from conversion "
         f"{FIRST_JUDGED} after the input returns, against {RECOVERY_LIMIT} LSB, as a reset would be. "
         f"{held}"
         "The model runs on the same inputs with parameters from its own block runs at the corner, with "
