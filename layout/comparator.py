@@ -139,8 +139,9 @@ NTAP_INNER, NTAP_MIDDLE, NTAP_OUTER = 6.0, 6.5, 7.0
 PTAP_INNER, PTAP_MIDDLE = 7.8, 8.3
 NAND_INNER = 0.9
 INVERTER_INNER = 2.82
-CAP_INNER = 2.57
+CAP_INNER = 2.62        # MIM edge; its Metal5 plate keeps 0.26 um from the tab's island (M5.e)
 CAP_TAB = 1.45          # TopVia1 of the top plate; the two tabs keep 1.64 um apart
+ISLAND_HALF = 0.31      # Metal5 round the 0.42 um TopVia1, 0.1 um enclosure
 SHIELD_REACH = 2.5      # onto the second row's dummy straps
 
 # input pair: a cross-quad of two rows, A B over B A, between dummies tied to VDDA
@@ -308,11 +309,15 @@ for side in SIDES:
     name = "XCXP" if side < 0 else "XCXN"
     kind, size = device(name)
     width = value(size["w"])
-    draw.place(draw.pcell(kind, **size), side * CAP_INNER, CAP_BOTTOM, mirror=side < 0)
+    cap = draw.pcell(kind, **size)
+    draw.place(cap, side * CAP_INNER, CAP_BOTTOM, mirror=side < 0)
     middle = CAP_BOTTOM + width / 2
+    # the island runs 1.11 um beside the plate and both are wider than 0.39 um, so M5.e asks 0.24 um
+    plate_edge = CAP_INNER + min(box.left for box in draw.boxes(cap, "metal5"))
+    assert plate_edge - (CAP_TAB + ISLAND_HALF) >= 0.24 - 1e-6, "island too near the bottom plate"
     rect("topmetal1", side, CAP_TAB - 0.63, middle - 0.82, CAP_INNER + 0.02, middle + 0.82)
     draw.square("topvia1", side * CAP_TAB, middle, 0.42)
-    rect("metal5", side, CAP_TAB - 0.31, middle - 0.8, CAP_TAB + 0.31, middle + 0.31)
+    rect("metal5", side, CAP_TAB - ISLAND_HALF, middle - 0.8, CAP_TAB + ISLAND_HALF, middle + ISLAND_HALF)
     draw.via(side * X_RISER, middle - 0.55, 4, 5)
     # bottom plate to VSS at the ring
     plate = CAP_INNER + width + 0.4
