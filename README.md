@@ -22,21 +22,21 @@ passive switched-capacitor integrators whose output is summed in front of the co
 Every figure below names its run and says whether it comes from the model, the schematic or the
 extracted layout. amp_core and the comparator are drawn, so every bench that holds them simulates
 their extraction (E), while the other blocks stay on their schematics with junction areas and
-estimated wire loads. The whole-converter figures come from `signoff sim signoff/nilshape.toml adc
---corner tt,ss_cold,ff_hot` on commit dbf3677 (build/adc_fix), the first release with the PMOS
-comparator drawn and the deck's default vntol and abstol. The amplifier rows come from the CI run of
-commit 8409573, since amp_core has not changed.
+estimated wire loads. The whole-converter figures (bench adc) come from the CI run of commit
+8e0ca82 (`.ci/run` on a clean clone, which runs `signoff run signoff/nilshape.toml`), the first on
+the comparator as now drawn, with its integration capacitors 2.62 um from the centre line. The
+amplifier rows come from the CI run of commit 8409573, since amp_core has not changed.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit or design target |
 |---|---|---|---|---|---|
-| Ramp error, conversions 5 to 20 (LSB) | adc | 1.26 | 0.84 | 1.16 | at most 4 |
+| Ramp error, conversions 5 to 20 (LSB) | adc | 1.26 | 1.58 | 1.16 | at most 4 |
 | The same ramp rising from code 0 (LSB) | adc_low_end | 1.45 | 0.76 | 0.87 | at most 4 (project's row at tt) |
 | The same ramp falling from code 1055 (LSB) | adc_high_end | 1.19 | 1.13 | 1.13 | at most 4 |
-| Mean code error on the same ramp (LSB) | adc | -0.004 | -0.004 | -0.067 | |
-| Model against transistor codes, free-running (LSB rms) | adc | 0.95 | 1.16 (open) | 0.00 | at most 1 |
-| Model against transistor codes, one step (LSB rms) | adc | 0.39 | 0.45 | 0.00 | |
+| Mean code error on the same ramp (LSB) | adc | -0.004 | -0.067 | -0.067 | |
+| Model against transistor codes, free-running (LSB rms) | adc | 0.95 | 0.81 | 0.00 | at most 1 |
+| Model against transistor codes, one step (LSB rms) | adc | 0.39 | 0.50 | 0.00 | |
 | Analog power, VDDA, VREF and VCM (uW) | adc | 18.9 | 18.6 | 20.3 | at most 30 at tt |
-| Noise shaping, predicted against measured CINT2 steps (%) | adc | 8.6 | 8.9 | 3.1 | at most 20 |
+| Noise shaping, predicted against measured CINT2 steps (%) | adc | 8.1 | 4.5 | 4.1 | at most 20 |
 | In-circuit gain, CRES against the residue | adc | 17.7 | 14.6 | 19.2 | |
 | Loop filter a1, a2 | adc | 0.267, 0.144 | 0.267, 0.144 | 0.268, 0.144 | |
 | Amplifier gain, both signs | amp_gain | 17.8 | 14.9 | 19.2 | 12 to 24 |
@@ -44,8 +44,8 @@ commit 8409573, since amp_core has not changed.
 | Common-mode loop phase margin (deg) | amp_cm_loop | 82.2 | 82.9 | 82.1 | at least 45 |
 | Bias start-up, worse of 2 us and 10 ms ramps (us) | bias_startup | 4.38 | 5.7 | 2.0 | at most 10 |
 | Bias start-up, 20 mismatch samples (us) | bias_startup | 4.32 to 4.45 | 5.64 to 5.88 | | at most 10 at tt |
-| Comparator offset spread, 30 mismatch samples (mV rms) | comparator_offset | 1.87 | 1.56 | 3.06 | at most 2.7 at tt (project's row) |
-| Comparator offset of the drawing, no mismatch (mV) | comparator_offset | -0.017 | -0.017 | -0.059 | within 0.5 (comparator configuration) |
+| Comparator offset spread, 30 mismatch samples (mV rms) | comparator_offset | 2.01 | 1.56 | 3.06 | at most 2.7 at tt (project's row) |
+| Comparator offset of the drawing, no mismatch (mV) | comparator_offset | -0.033 | -0.012 | -0.067 | within 0.5 (comparator configuration) |
 | Comparator delay at 0.2 mV (ns) | comparator | 4.14 | 9.18 | 3.22 | target 12 at ss_cold |
 | DAC settling to 0.25 LSB after an MSB move (ns), schematic | dac_settle | 4.3 | 5.2 | 3.1 | target 14 less switch delay |
 | DAC and top plates tracking to 0.02 LSB (ns), schematic | dac_settle | 94 | 324 | 61 | within the 374 ns of track |
@@ -55,11 +55,15 @@ bias_startup --corner tt` on commit 5a86ae4, where the deck became two transient
 start-up figures are those of the one-transient deck in the CI run of 8409573, and the samples at
 ss_cold come from `make crossed`. The amplifier samples at ss_cold and ff_hot come from `signoff
 sim signoff/nilshape.toml amp_gain --corner tt,ss_cold,ff_hot --samples 20` (build/runs/amp). The
-comparator's spread comes from 30 samples at each corner on the extraction with the model's
-threshold searches, and only tt is a row; its offset without mismatch, delay and the DAC rows come
-from `signoff run signoff/comparator.toml` and `signoff sim signoff/nilshape.toml comparator
-dac_settle` on commit ebe4b54 (`doc/notes/comparator_layout.md`). The drawn comparator is 538 um2,
-and `signoff/comparator.toml` passes DRC, LVS, extraction, its offset row and its planted fault.
+comparator's spread comes from 30 samples on the extraction: at tt, the row, from the model's
+threshold searches in the CI run of 8e0ca82; at ss_cold and ff_hot from the earlier coarse and fine
+ramps on commit ebe4b54, whose drawing had the capacitors 0.05 um nearer the centre line, not rerun.
+Its offset without mismatch comes from `signoff run signoff/comparator.toml` in the same CI run,
+and its delay and the DAC rows from `signoff sim signoff/nilshape.toml comparator dac_settle` on
+commit ebe4b54 (`doc/notes/comparator_layout.md`); the delay was not rerun on the present drawing.
+The drawn comparator is 538 um2, and `signoff/comparator.toml` passes DRC, LVS, extraction, its
+offset row and its planted fault. The end-code, overload, large-input and sine records below name
+commits before 3bd471c, so they ran on the earlier drawing.
 
 The ramps from the end codes come from `make end_codes` on commit e0ff757 (`doc/end_codes.md`),
 except the rising one at tt, which is the row ramp_error_low_end and comes from `signoff sim
@@ -73,10 +77,12 @@ At tt the 20 codes of the ramp (`adc`) are 524, 523, 525, 524, 526, 525, 526, 52
 codes dither around the ramp as the loop shapes the quantization error. The model, run free from
 the reset state, gives 12 of the 20 one or two codes apart, and started from the transistor run's
 own loop-filter states at each conversion it misses 3 by one code. The free-running figure at
-ss_cold misses the 1 LSB row: the deck still loses a little charge on the floating comparator side
-at every decision of the PMOS comparator there, which a reltol of 5e-4 mostly removes for 22% more
-time points in a six-conversion deck (`doc/notes/adc_deck_tolerance.md`). It is listed in
-`signoff/pending`.
+ss_cold meets the 1 LSB row at 0.81 LSB on the present drawing, and read 1.16 LSB on that of commit
+dbf3677, whose comparator differs only in the capacitors' place. The figure rests on how a few
+codes of one ramp dither, so it carries no margin against the charge that the deck still loses on
+the floating comparator side at every decision of the PMOS comparator at ss_cold, which a reltol
+of 5e-4 mostly removes for 22% more time points in a six-conversion deck
+(`doc/notes/adc_deck_tolerance.md`); the adc bench does not take that reltol yet.
 
 ### Model
 

@@ -139,8 +139,8 @@ offsets and gain errors are untrimmed.
 | SNDR with DAC mismatch alone | as above, worst draw | 75.8 | 75.9 | 75.9 | dB | M | model |
 | SNDR against input frequency | -1 dBFS, eight tones from 1.04 to 31.07 kHz, worst draw's DAC, lowest | 75.5 | 75.5 | 76.0 | dB | M | model |
 | SFDR against input frequency | as above, in band, lowest | 79.7 | 77.2 (10.19 kHz) | 79.9 | dB | M | model |
-| Ramp error | 8 LSB ramp, conversions 5 to 20 | 1.26 | 0.84 | 1.16 | LSB | E | adc |
-| Offset, mean code error | same ramp, no mismatch | -0.004 | -0.004 | -0.067 | LSB | E | adc |
+| Ramp error | 8 LSB ramp, conversions 5 to 20 | 1.26 | 1.58 | 1.16 | LSB | E | adc |
+| Offset, mean code error | same ramp, no mismatch | -0.004 | -0.067 | -0.067 | LSB | E | adc |
 | Offset under mismatch | 3 samples at tt | -0.19 to +1.37 | | | LSB | E | adc_offset |
 | Ramp error under mismatch | 3 samples at tt, conversions 5 to 20 | 1.48 to 3.00 | | | LSB | E | adc_offset |
 | Static error of the front end | largest over ±0.891 V, loop running | 0.002 | 0.004 | 0.041 | LSB | E | static_inputs |
@@ -152,12 +152,12 @@ offsets and gain errors are untrimmed.
 | Overload recovery, -1.3 V | as above | 1.53 | | | LSB | E | overload |
 | Overload recovery near full scale | +1.3 V for nine conversions, then the ramp from +0.9 V | 1.20 | 1.80 | 0.88 | LSB | E | overload |
 | Mean code error at large inputs | 8 LSB ramp at -450 and at +450 LSB | -0.01, -0.07 | | -0.01, -0.06 | LSB | E | large_inputs |
-| Model against transistor codes | 20-conversion ramp from reset, free-running | 0.95 | 1.16 (open) | 0.00 | LSB rms | E and M | adc |
-| Model against transistor codes, one step | from the run's own loop-filter states at each conversion | 0.39 | 0.45 | 0.00 | LSB rms | E and M | adc |
+| Model against transistor codes | 20-conversion ramp from reset, free-running | 0.95 | 0.81 | 0.00 | LSB rms | E and M | adc |
+| Model against transistor codes, one step | from the run's own loop-filter states at each conversion | 0.39 | 0.50 | 0.00 | LSB rms | E and M | adc |
 | Model against transistor codes, 25 kHz sine | -1 dBFS, conversions 5 to 40 from reset, free-running and one step, NMOS comparator | 0.85, 0.24 | | | LSB rms | E and M | sine |
 | **Power** | | | | | | | |
 | Analog power | VDDA, VREF and VCM, converting | 18.9 | 18.6 | 20.3 | uW | E | adc |
-| Logic power, in simulation | VDDD: boundary buffers of the bench | 0.87 | 0.66 | 1.95 | uW | E | adc |
+| Logic power, in simulation | VDDD: boundary buffers of the bench | 0.87 | 0.67 | 1.95 | uW | E | adc |
 | Logic power, synthesised nilshape_ctrl | stock flow with the activity of the routed netlist over 64 conversions of a -1 dBFS tone, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners; the project's row asks at most 50 at the slow corner | 44.1 (slow) | | 68.5 (fast) | uW | flow | logic_flow |
 | Logic power, at the flow's default activity | as above | 36.8 (slow) | | 56.2 (fast) | uW | flow | logic_flow |
 | Total power | analog at tt and synthesised logic at the slow corner, added | 63.0 | | | uW | E and flow | adc, logic_flow |
@@ -170,9 +170,9 @@ offsets and gain errors are untrimmed.
 | Offset at CRES | no mismatch | 0.13 | -0.05 | 0.27 | mV | E | model |
 | Input noise over the window | estimate from .noise | 72 | 70 | 75 | uV rms | E | model |
 | **Comparator** | | | | | | | |
-| Decision delay | 0.2 mV input, slower decision | 4.14 | 9.18 | 3.22 | ns | X | comparator, extracted |
-| Offset of the drawn comparator | no mismatch, the model's fine ramp on the extraction | -0.017 | -0.017 | -0.059 | mV | X | comparator layout |
-| Offset spread | 30 mismatch samples, threshold searches on the extraction | 1.87 | 1.56 | 3.06 | mV rms | X | comparator_offset |
+| Decision delay | 0.2 mV input, slower decision, drawing of commit ebe4b54 | 4.14 | 9.18 | 3.22 | ns | X | comparator, extracted |
+| Offset of the drawn comparator | no mismatch, the model's threshold searches on the extraction | -0.033 | -0.012 | -0.067 | mV | X | comparator layout |
+| Offset spread | 30 mismatch samples on the extraction: tt threshold searches, ss_cold and ff_hot coarse and fine ramps on the drawing of commit ebe4b54 | 2.01 | 1.56 | 3.06 | mV rms | X | comparator_offset |
 | Input noise | estimate from .noise over the integration phase, both input devices | 0.43 | 0.26 | 0.65 | mV rms | X | model |
 | **DAC and loop filter** | | | | | | | |
 | Unit capacitor | 2.39 um square cap_cmim | 8.95 | 9.80 | 8.10 | fF | S | model |
@@ -200,11 +200,12 @@ The runs:
 | amp_gain samples at ss_cold and ff_hot | `signoff sim signoff/nilshape.toml amp_gain --corner tt,ss_cold,ff_hot --out build/runs/amp` (20 samples at each) | its run logs |
 | comparator, dac_settle | `signoff sim signoff/nilshape.toml comparator dac_settle --corner tt,ss_cold,ff_hot` | each run's log |
 | comparator, extracted | `signoff sim signoff/nilshape.toml comparator --corner tt,ss_cold,ff_hot` on commit ebe4b54, the comparator extracted | each run's log, `doc/notes/comparator_layout.md` |
-| comparator layout | `signoff run signoff/comparator.toml` on commit ebe4b54 | build/signoff/comparator/spec/table.md, `doc/notes/comparator_layout.md` |
+| comparator layout | `signoff run signoff/comparator.toml` in the CI run of commit 8e0ca82 on a clean clone | build/signoff/comparator/spec/table.md, `doc/notes/comparator_layout.md` |
 | static_inputs | `make static_inputs` | `model/static_error.csv`, `doc/notes/static_inputs.md` |
 | power_up_order | `make power_up_order` | `doc/power_up_order.md` |
-| adc, model | `signoff sim signoff/nilshape.toml adc --corner tt,ss_cold,ff_hot --out build/adc_fix` and the same for `model` (build/model_fix), on commit dbf3677 | each run's log |
-| comparator_offset | `signoff sim signoff/nilshape.toml comparator_offset --corner tt,ss_cold,ff_hot` on commit ebe4b54, 30 samples a corner | each run's log |
+| adc | `signoff run signoff/nilshape.toml` in the CI run of commit 8e0ca82 on a clean clone | build/signoff/nilshape/spec/adc, each corner's command.log |
+| model | `signoff sim signoff/nilshape.toml model --corner tt,ss_cold,ff_hot --out build/model_fix` on commit dbf3677 | each run's log |
+| comparator_offset | at tt: the CI run of commit 8e0ca82, 30 samples; ss_cold and ff_hot: `signoff sim signoff/nilshape.toml comparator_offset --corner tt,ss_cold,ff_hot` on commit ebe4b54, 30 samples a corner, not rerun on the present drawing | each run's log |
 | bias_startup | at tt: `signoff sim signoff/nilshape.toml bias_startup --corner tt` on commit 5a86ae4; ss_cold and ff_hot: the CI run of commit 8409573 | each run's log |
 | adc_offset | `make adc_offset` | `doc/adc_offset.md` |
 | overload | `make overload` on commit e0ff757 | `doc/overload_recovery.md`, `doc/notes/overload.md`, `doc/notes/overload_hold_release.md` |
@@ -291,7 +292,7 @@ The drawn amp_core (105 x 80 um).
 
 The drawn comparator, 538 um² (17.7 x 30.5 um, comparator.area_um2 of `signoff run
 signoff/comparator.toml`). Its two halves are mirror images about the vertical centre line, and
-its offset without mismatch on the extraction is -0.059 to -0.017 mV over the three corners. Its
+its offset without mismatch on the extraction is -0.067 to -0.012 mV over the three corners. Its
 input wiring carries 2.20 fF on INP and 2.18 fF on INN (`doc/notes/comparator_layout.md`).
 
 ![comparator layout](comparator_layout.png)

@@ -22,7 +22,7 @@ The comparator is 17.6 by 30.4 um inside its substrate ring. Every row is mirror
 | Output NMOS | XMCN, XMLN1 to XMLN4, XMBN1, XMBN2 | clock inverter on the centre line, each NAND's series pair on one diffusion, then the inverters |
 | Output PMOS | XMCP, XMLP1 to XMLP4, XMBP1, XMBP2 | under their NMOS partners, each NAND's parallel pair on one diffusion, each gate on one Metal1 column through the channel |
 
-The input pair's drains sit on the outer stripes of both rows, right under the XP and XN risers, which run down on Metal4 to the PMOS latch's outer stripes. The first row's drains drop a via stack straight onto them, and the second row's come down below the row and cross over on two Metal2 tracks. TAIL crosses the gap between the rows on Metal4 and runs down the centre line to the tail. The two integration capacitors stand beside the tail, clear of the input wiring. Each top plate reaches its riser through a TopMetal1 tab, a TopVia1 and a Metal5 island beside the bottom plate, and the bottom plates go to the substrate ring on Metal4.
+The input pair's drains sit on the outer stripes of both rows, right under the XP and XN risers, which run down on Metal4 to the PMOS latch's outer stripes. The first row's drains drop a via stack straight onto them, and the second row's come down below the row and cross over on two Metal2 tracks. TAIL crosses the gap between the rows on Metal4 and runs down the centre line to the tail. The two integration capacitors stand beside the tail, clear of the input wiring. Each top plate reaches its riser through a TopMetal1 tab, a TopVia1 and a Metal5 island beside the bottom plate, and the bottom plates go to the substrate ring on Metal4. The island is 0.62 um wide and runs 1.11 um beside the bottom plate's Metal5, so M5.e asks 0.24 um between them (a line wider than 0.39 um, a run of more than 1 um). The capacitors' MIM starts 2.62 um from the centre line, which leaves 0.26 um, and the script asserts that space from the PCell's own Metal5. The kit's KLayout deck does not report M5.e at this place at any space: it checks each Metal5 shape against the wide part of the same layer with shielding on, and the wide copies of the island and the plate lie on their own edges and shield the pair. Only the script's assertion guards this space.
 
 The main n-well has an ntap strip down each side, and the ring sits right above the first input row, so that the INP and INN risers are short. The two side strips meet through the VDDA shields of the drain tracks (below), which join the dummies' straps and the tail's outer stripes across the centre line. The output n-well has an ntap strip along its bottom, fed with VDDA from the side strips on two Metal3 risers. A ptap ring (VSS) surrounds the whole block, and the VSS rail below the latch runs into it on both sides. All taps are 1 um wide.
 
@@ -73,33 +73,33 @@ INP and INN still couple to each other by 0.68 fF, mostly in the gap (the facing
 
 ## Results
 
-The figures below come from `signoff run signoff/comparator.toml -j 2` on commit ebe4b54, which ran DRC, LVS, extraction, the offset row at every corner and the planted fault (SIGNOFF PASS), and from `signoff extract signoff/comparator.toml comparator` with `python3 -m tools.wiring build/extracted/comparator.spice NETS`. Wiring capacitance is the sum of the extracted capacitors on the net, to every other net, and includes the Metal1 stripes inside the PCells. The drawing for the earlier sizes (commit b3276fb, same commands) is given beside it.
+The figures below come from `signoff run signoff/comparator.toml -j 2` in the CI run of commit 8e0ca82 on a clean clone, which ran DRC, LVS, extraction, the offset row at every corner and the planted fault (SIGNOFF PASS), and from `signoff extract signoff/comparator.toml comparator` with `python3 -m tools.wiring build/extracted/comparator.spice NETS` on the same tree. The full KLayout deck of the kit (`run_drc.py --no_density`) also reads no error on that drawing, and a separation check of Metal2 to Metal5 at 0.24 um beside lines wider than 0.39 um over runs of more than 1 um, as the deck's but without shielding, reads none either. That check is a scratch script outside the project; on the drawing with 0.21 um it found both places, where the deck with shielding found none. Wiring capacitance is the sum of the extracted capacitors on the net, to every other net, and includes the Metal1 stripes inside the PCells. The drawing for the earlier sizes (commit b3276fb, same commands) is given beside it.
 
 | Figure | Final sizes | Earlier sizes |
 |---|---|---|
 | DRC (KLayout deck), LVS (Magic and netgen), extraction | pass | pass |
 | Area, comparator.area_um2 | 538 um² (17.7 by 30.5 um with the implant frame) | 541 um² |
-| Wiring capacitance, all nets, comparator.wiring_fF | 40.8 fF | 39.2 fF |
+| Wiring capacitance, all nets, comparator.wiring_fF | 40.7 fF | 39.2 fF |
 | INP, INN | 2.20 fF, 2.18 fF | 2.80 fF, 2.88 fF |
 | of which INP to INN | 0.68 fF | 0.38 fF |
-| XP, XN | 5.69 fF, 5.70 fF | 5.00 fF, 5.03 fF |
+| XP, XN | 5.65 fF, 5.65 fF | 5.00 fF, 5.03 fF |
 | OUTP, OUTN | 5.11 fF, 5.10 fF | 4.44 fF, 4.43 fF |
 | RSTB, SETB | 2.08 fF, 2.07 fF | 2.08 fF, 2.07 fF |
 | CLKB, DEC | 8.17 fF, 3.29 fF | 7.81 fF, 3.29 fF |
 
 XP and XN differ by 6 aF, and no net is coupled to XP and XN by more than 5 aF apart. OUTP carries 26 aF more than OUTN to VDDA and 16 aF less to VSS, about as in the earlier drawing, from the crossing tracks of the latch and the output stage.
 
-The offset without mismatch, from the comparator_offset bench (the model's ramps) on the extracted layout in the same run:
+The offset without mismatch, from the comparator_offset bench (the model's threshold searches) on the extracted layout in the same run:
 
 | Corner | Offset | Hysteresis |
 |---|---|---|
-| tt | -0.017 mV | +0.054 mV |
-| ss_cold | -0.017 mV | +0.053 mV |
-| ff_hot | -0.059 mV | -0.029 mV |
+| tt | -0.033 mV | +0.005 mV |
+| ss_cold | -0.012 mV | +0.008 mV |
+| ff_hot | -0.067 mV | +0.001 mV |
 
-The fine ramp moves 0.083 mV a decision, so these offsets are at the resolution of the bench.
+The bench's threshold searches end with their closest tests of opposite decision at most 10 uV apart.
 
-The design bench on the extraction (`signoff sim signoff/nilshape.toml comparator --corner X` on commit ebe4b54) against the schematic (the same command with `--schematic`), at 0.2 mV:
+The design bench on the extraction (`signoff sim signoff/nilshape.toml comparator --corner X` on commit ebe4b54, whose integration capacitors stood 0.05 um nearer the centre line, with about 0.05 fF more on each of XP and XN; not rerun on the present drawing) against the schematic (the same command with `--schematic`), at 0.2 mV:
 
 | Corner | Delay, extracted | Delay, schematic | Energy, extracted | Energy, schematic | Kickback | Differential kickback | Wrong decisions |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ The design bench on the extraction (`signoff sim signoff/nilshape.toml comparato
 
 The kickback figures in brackets are the schematic's. The extraction adds 12 to 17% to the delay and 10 to 18% to the energy, with 5 to 8 fF of wiring on each of XP, XN, OUTP, OUTN and CLKB. 9.2 ns at ss_cold leaves 2.8 ns of the 12 ns that the SAR cycle allows a decision.
 
-The model bench at tt with the comparator and amp_core extracted (`signoff sim signoff/nilshape.toml model --corner tt` on commit ebe4b54) gives k = 0.900 and cp_ff = 16.6 fF, 2.0 fF above the schematics' 14.6 fF. Its comparator noise run found the latch pair by its nets on the extraction and gave comparator_noise_uv = 431 uV over comparator_window_ns = 1.55 ns, and the model's SNDR was 75.7 dB. Its offset_start row reads 3.68 LSB against 4, but that row turns to 4.32 LSB once cp_ff passes about 16.9 fF at tt, well short of the 20 fF that the plan allows (`doc/notes/comparator_cp_offset_start.md`).
+The model bench at tt with the comparator and amp_core extracted (`signoff sim signoff/nilshape.toml model --corner tt` on commit ebe4b54) gives k = 0.900 and cp_ff = 16.6 fF, 2.0 fF above the schematics' 14.6 fF; the CI run of 8e0ca82 reads the same k, cp_ff, noise, window and SNDR at tt. Its comparator noise run found the latch pair by its nets on the extraction and gave comparator_noise_uv = 431 uV over comparator_window_ns = 1.55 ns, and the model's SNDR was 75.7 dB. Its offset_start row reads 3.68 LSB against 4, but that row turns to 4.32 LSB once cp_ff passes about 16.9 fF at tt, well short of the 20 fF that the plan allows (`doc/notes/comparator_cp_offset_start.md`).
 
 ## Planted fault
 
@@ -123,6 +123,7 @@ Drawing for the final sizes:
 
 - The script stopped on its first assertion (the input rows' width), as it should for a longer input pair.
 - DRC TV1.c, TV1.d and TM1.b at the capacitor tabs once they moved beside the tail: the Metal5 island enclosed the TopVia1 by 0.09 um, the TopMetal1 tab by 0.41 um, and the two tabs were 1.5 um apart across the centre line. The TopVia1 is now centred in its tab, the island is longer, and the tabs start 0.82 um from the centre line, with the TopVia1 0.07 um outside the XP riser.
+- DRC M5.e, found outside `signoff run`: the Metal5 island stood 0.21 um from the bottom plate over its 1.11 um run. The capacitors stand 0.05 um further out.
 - The extraction of the first clean drawing showed the asymmetries of the stacked drain tracks described under Matching (54 aF on CLKB, 56 aF on INN). The VDDA shields fixed them.
 - With the first complete drawing (2.46 fF on INP) the model bench at tt missed its offset_start row, 4.32 LSB against 4 (`doc/notes/comparator_cp_offset_start.md`). Taking TAIL and two stubs out of the gap brought INP to 2.20 fF and the row to 3.68 LSB.
 
