@@ -561,7 +561,7 @@ comparator extracted.
        model_agreement 0.95, 1.16 and 0.00 LSB. At ss_cold 75 uV a conversion is left, which a
        reltol of 5e-4 cuts to 20 uV at 1.22 times the time points; the adc bench does not take
        it yet. On the present comparator drawing model_agreement reads 0.81 LSB at ss_cold (CI run
-       of 8e0ca82), met on one ramp's dither with no margin against the drift. A self-timed
+       of dbb24e0), met on one ramp's dither with no margin against the drift. A self-timed
        comparator reset, which cuts the pair's gate current, was tried and not kept.
      - noise_shaping and model_agreement rows at every corner in CI.
    * - J5

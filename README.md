@@ -23,8 +23,9 @@ Every figure below names its run and says whether it comes from the model, the s
 extracted layout. amp_core and the comparator are drawn, so every bench that holds them simulates
 their extraction (E), while the other blocks stay on their schematics with junction areas and
 estimated wire loads. The whole-converter figures (bench adc) come from the CI run of commit
-8e0ca82 (`.ci/run` on a clean clone, which runs `signoff run signoff/nilshape.toml`), the first on
-the comparator as now drawn, with its integration capacitors 2.62 um from the centre line. The
+dbb24e0 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run
+signoff/nilshape.toml`; exit 0), on the comparator as now drawn, with its integration capacitors
+2.62 um from the centre line. The
 amplifier rows come from the CI run of commit 8409573, since amp_core has not changed.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit or design target |
@@ -56,7 +57,7 @@ start-up figures are those of the one-transient deck in the CI run of 8409573, a
 ss_cold come from `make crossed`. The amplifier samples at ss_cold and ff_hot come from `signoff
 sim signoff/nilshape.toml amp_gain --corner tt,ss_cold,ff_hot --samples 20` (build/runs/amp). The
 comparator's spread comes from 30 samples on the extraction: at tt, the row, from the model's
-threshold searches in the CI run of 8e0ca82; at ss_cold and ff_hot from the earlier coarse and fine
+threshold searches in the CI run of dbb24e0; at ss_cold and ff_hot from the earlier coarse and fine
 ramps on commit ebe4b54, whose drawing had the capacitors 0.05 um nearer the centre line, not rerun.
 Its offset without mismatch comes from `signoff run signoff/comparator.toml` in the same CI run,
 and its delay and the DAC rows from `signoff sim signoff/nilshape.toml comparator dac_settle` on

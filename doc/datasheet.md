@@ -200,12 +200,12 @@ The runs:
 | amp_gain samples at ss_cold and ff_hot | `signoff sim signoff/nilshape.toml amp_gain --corner tt,ss_cold,ff_hot --out build/runs/amp` (20 samples at each) | its run logs |
 | comparator, dac_settle | `signoff sim signoff/nilshape.toml comparator dac_settle --corner tt,ss_cold,ff_hot` | each run's log |
 | comparator, extracted | `signoff sim signoff/nilshape.toml comparator --corner tt,ss_cold,ff_hot` on commit ebe4b54, the comparator extracted | each run's log, `doc/notes/comparator_layout.md` |
-| comparator layout | `signoff run signoff/comparator.toml` in the CI run of commit 8e0ca82 on a clean clone | build/signoff/comparator/spec/table.md, `doc/notes/comparator_layout.md` |
+| comparator layout | `signoff run signoff/comparator.toml` in the CI run of commit dbb24e0 on a clean clone | build/signoff/comparator/spec/table.md, `doc/notes/comparator_layout.md` |
 | static_inputs | `make static_inputs` | `model/static_error.csv`, `doc/notes/static_inputs.md` |
 | power_up_order | `make power_up_order` | `doc/power_up_order.md` |
-| adc | `signoff run signoff/nilshape.toml` in the CI run of commit 8e0ca82 on a clean clone | build/signoff/nilshape/spec/adc, each corner's command.log |
+| adc | `signoff run signoff/nilshape.toml` in the CI run of commit dbb24e0 on a clean clone | build/signoff/nilshape/spec/adc, each corner's command.log |
 | model | `signoff sim signoff/nilshape.toml model --corner tt,ss_cold,ff_hot --out build/model_fix` on commit dbf3677 | each run's log |
-| comparator_offset | at tt: the CI run of commit 8e0ca82, 30 samples; ss_cold and ff_hot: `signoff sim signoff/nilshape.toml comparator_offset --corner tt,ss_cold,ff_hot` on commit ebe4b54, 30 samples a corner, not rerun on the present drawing | each run's log |
+| comparator_offset | at tt: the CI run of commit dbb24e0, 30 samples; ss_cold and ff_hot: `signoff sim signoff/nilshape.toml comparator_offset --corner tt,ss_cold,ff_hot` on commit ebe4b54, 30 samples a corner, not rerun on the present drawing | each run's log |
 | bias_startup | at tt: `signoff sim signoff/nilshape.toml bias_startup --corner tt` on commit 5a86ae4; ss_cold and ff_hot: the CI run of commit 8409573 | each run's log |
 | adc_offset | `make adc_offset` | `doc/adc_offset.md` |
 | overload | `make overload` on commit e0ff757 | `doc/overload_recovery.md`, `doc/notes/overload.md`, `doc/notes/overload_hold_release.md` |

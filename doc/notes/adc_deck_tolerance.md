@@ -63,7 +63,7 @@ reltol of 5e-4 converted the whole ramp with 63,124 accepted time points against
 filter error of 2.93%, a free-running model agreement of 0.671 LSB and one step 0.000, with the
 model parameters of the run of commit dbf3677. The adc bench does not take that reltol yet. On the
 present drawing of the comparator, whose integration capacitors stand 0.05 um further out than in
-commit dbf3677, the CI run of commit 8e0ca82 reads the row model_agreement at 0.95, 0.81 and 0.00
+commit dbf3677, the CI run of commit dbb24e0 reads the row model_agreement at 0.95, 0.81 and 0.00
 LSB, so it is met at ss_cold. That figure rests on how a few codes of one ramp dither and carries
 no margin against the drift, which was not measured again on that drawing. The swing and
 comparator-side block runs of the model keep the looser tolerances, because their comparator is

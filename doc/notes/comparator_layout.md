@@ -73,7 +73,7 @@ INP and INN still couple to each other by 0.68 fF, mostly in the gap (the facing
 
 ## Results
 
-The figures below come from `signoff run signoff/comparator.toml -j 2` in the CI run of commit 8e0ca82 on a clean clone, which ran DRC, LVS, extraction, the offset row at every corner and the planted fault (SIGNOFF PASS), and from `signoff extract signoff/comparator.toml comparator` with `python3 -m tools.wiring build/extracted/comparator.spice NETS` on the same tree. The full KLayout deck of the kit (`run_drc.py --no_density`) also reads no error on that drawing, and a separation check of Metal2 to Metal5 at 0.24 um beside lines wider than 0.39 um over runs of more than 1 um, as the deck's but without shielding, reads none either. That check is a scratch script outside the project; on the drawing with 0.21 um it found both places, where the deck with shielding found none. Wiring capacitance is the sum of the extracted capacitors on the net, to every other net, and includes the Metal1 stripes inside the PCells. The drawing for the earlier sizes (commit b3276fb, same commands) is given beside it.
+The figures below come from `signoff run signoff/comparator.toml -j 2` in the CI run of commit dbb24e0 on a clean clone, which ran DRC, LVS, extraction, the offset row at every corner and the planted fault (SIGNOFF PASS), and from `signoff extract signoff/comparator.toml comparator` with `python3 -m tools.wiring build/extracted/comparator.spice NETS` on the same tree. The full KLayout deck of the kit (`run_drc.py --no_density`) also reads no error on that drawing, and a separation check of Metal2 to Metal5 at 0.24 um beside lines wider than 0.39 um over runs of more than 1 um, as the deck's but without shielding, reads none either. That check is a scratch script outside the project; on the drawing with 0.21 um it found both places, where the deck with shielding found none. Wiring capacitance is the sum of the extracted capacitors on the net, to every other net, and includes the Metal1 stripes inside the PCells. The drawing for the earlier sizes (commit b3276fb, same commands) is given beside it.
 
 | Figure | Final sizes | Earlier sizes |
 |---|---|---|
@@ -109,7 +109,7 @@ The design bench on the extraction (`signoff sim signoff/nilshape.toml comparato
 
 The kickback figures in brackets are the schematic's. The extraction adds 12 to 17% to the delay and 10 to 18% to the energy, with 5 to 8 fF of wiring on each of XP, XN, OUTP, OUTN and CLKB. 9.2 ns at ss_cold leaves 2.8 ns of the 12 ns that the SAR cycle allows a decision.
 
-The model bench at tt with the comparator and amp_core extracted (`signoff sim signoff/nilshape.toml model --corner tt` on commit ebe4b54) gives k = 0.900 and cp_ff = 16.6 fF, 2.0 fF above the schematics' 14.6 fF; the CI run of 8e0ca82 reads the same k, cp_ff, noise, window and SNDR at tt. Its comparator noise run found the latch pair by its nets on the extraction and gave comparator_noise_uv = 431 uV over comparator_window_ns = 1.55 ns, and the model's SNDR was 75.7 dB. Its offset_start row reads 3.68 LSB against 4, but that row turns to 4.32 LSB once cp_ff passes about 16.9 fF at tt, well short of the 20 fF that the plan allows (`doc/notes/comparator_cp_offset_start.md`).
+The model bench at tt with the comparator and amp_core extracted (`signoff sim signoff/nilshape.toml model --corner tt` on commit ebe4b54) gives k = 0.900 and cp_ff = 16.6 fF, 2.0 fF above the schematics' 14.6 fF; the CI run of dbb24e0 reads the same k, cp_ff, noise, window and SNDR at tt. Its comparator noise run found the latch pair by its nets on the extraction and gave comparator_noise_uv = 431 uV over comparator_window_ns = 1.55 ns, and the model's SNDR was 75.7 dB. Its offset_start row reads 3.68 LSB against 4, but that row turns to 4.32 LSB once cp_ff passes about 16.9 fF at tt, well short of the 20 fF that the plan allows (`doc/notes/comparator_cp_offset_start.md`).
 
 ## Planted fault
 
